@@ -1,0 +1,54 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+BASE_PYTHON ?= python3
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,$(BASE_PYTHON))
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+SIZES := cells/opamp_shared.sizes.toml
+
+.PHONY: install cells layout signoff pending test demo ci check-cells
+
+install:
+	$(BASE_PYTHON) -m venv .venv
+	.venv/bin/python -m pip install -e '.[test]'
+
+# SCHEMATIC AND LAYOUT
+cells:
+	$(PYTHON) -m boma.opamp.netlist $(SIZES) -o cells/opamp_shared.spice
+
+# The committed schematic must be exactly what the generator writes from the committed sizes.
+check-cells:
+	@git diff --exit-code -- cells/ || { echo "cells/ differs from what make cells writes; commit the regenerated files" >&2; exit 1; }
+	@untracked=$$(git ls-files --others --exclude-standard -- cells/); \
+	if [ -n "$$untracked" ]; then echo "not committed: $$untracked" >&2; exit 1; fi
+
+layout:
+	mkdir -p build/layout build/gds
+	$(PYTHON) -m boma.layout.opamp_shared --sizes $(SIZES) --tcl build/layout/opamp_shared.tcl --gds build/gds/opamp_shared.gds
+
+# SIGNOFF
+signoff:
+	signoff run signoff/opamp_shared.toml
+
+pending:
+	@cat signoff/pending
+
+# TESTS
+test:
+	@$(PYTHON) -m pytest -q tests || { status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests" >&2; fi; exit $$status; }
+
+# JOBS
+demo:
+	$(MAKE) cells
+	$(MAKE) layout
+	$(MAKE) signoff
+
+ci:
+	$(MAKE) test
+	$(MAKE) cells
+	$(MAKE) check-cells
+	$(MAKE) layout
+	$(MAKE) signoff
+	$(MAKE) pending

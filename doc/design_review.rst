@@ -1,0 +1,132 @@
+Design review
+=============
+
+The first landing contains the hand-sized shared op-amp (opamp_shared), its schematic
+generator, its testbenches, its Magic layout generator and its signoff configuration.
+The tables below hold every finding of the design review of the first plan and the three
+cases of a second review. Each row gives the fix we took and the test or run that covers
+it. Where that part is not built yet, the row names its key in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken or reason for none
+     - Covered by
+   * - 1\. Quantizer timing
+     - phi1c coincided with stage 4's own slot, so the latch decided on stage 3's result
+     - high
+     - Stage 4 is sampled at the falling edge of phi1r and regenerates in phi1c of the next
+       period, and the coefficients are synthesised for those delays.
+     - Not built yet (``boma:loop:timing``, ``boma:check:loop_second_sim``, ``quantizer:*``)
+   * - 2\. Phase-margin slot
+     - Sizing for 55 deg at the largest CL (i2) leaves i3 at 51.8 deg
+     - high
+     - The first cut takes the worst slot by beta x CL in the hand calculation (see
+       doc/opamp_shared_first_cut.md). The phases bench measures every slot.
+     - Picker test in both orders not built yet (``boma:opamp:shared``)
+   * - 3\. Headroom and gain at 1.2 V
+     - No input pair works at a 0.6 V input common mode, and L = 0.35 um gives about
+       58.6 dB
+     - high
+     - NMOS input pair with its common mode vcmi = 0.9 V set by the testbench, and long
+       lengths in the gain path (see doc/opamp_shared_first_cut.md).
+     - tests/test_oppoint.py. The schematic does not yet hold every row
+       (``boma:prelayout``), and the sizer's refusal of 0.6 V is not built yet
+       (``boma:opamp:shared``).
+   * - 4\. Second loop simulation
+     - A state error of 1e-6 changes a bit within 90 to 450 samples, so bit-exact
+       comparison fails correct code
+     - high
+     - Replay ngspice's bits into the numpy loop filter and compare the states within 2 %.
+     - Not built yet (``boma:check:loop_second_sim``, ``boma:fault:loop_delay``)
+   * - 5\. Settling window and reference
+     - The row allowed 65.1 ns while a switch is closed for 63.1 ns, and an ideal
+       reference fails a 62 dB design
+     - medium
+     - The settle window is 63.1 ns, measured against the run's own final value from an
+       extended run.
+     - tests/test_benches.py
+   * - 6\. Two-pole settling
+     - At beta = 0.45 and 55 deg the step takes 113.6 ns against 65.1 ns for one pole
+     - high
+     - The first cut is sized by hand for p2 >= 2 beta GBW in every slot (see
+       doc/opamp_shared_first_cut.md).
+     - Budget test against the closed-form two-pole step not built yet
+       (``boma:opamp:shared``)
+   * - 7\. GBW check
+     - A GBW formula without 2 pi is sized into, and ngspice agrees with it
+     - high
+     - Pin the formulas with the hand values 41.96 MHz and 39.5 V/us within 1 %, and read
+       GBW a decade below the crossover.
+     - Not built yet (``boma:check:gbw_sr``, ``boma:fault:gbw_2pi``)
+   * - 8\. Provisional capacitor sets
+     - Without a DAC capacitor at i3 and i4 no NTF is stable
+     - medium
+     - Provisional sets with a 0.25 pF DAC capacitor in every slot, and ``loop`` refuses a
+       pole at \|z\| >= 1.
+     - Refusal test not built yet (``boma:loop:coefficients``)
+   * - 9\. CI budget
+     - 330 runs with 15 s transients take about 74 min on 2 cores
+     - high
+     - CI runs the short form of every bench.
+     - The benchmark of .ci/run on 2 cores with BOMA_JOBS=2 is not run yet
+   * - 10\. Tables, finger width and start-up mode
+     - pfet_01v8_lvt gives 0.96 uA/um with 2 um fingers and 0.72 with 10 um, and hsa
+       mode changes the result again
+     - high
+     - Every ngspice run gets signoff's start-up settings. Finger width as a table axis is
+       not built yet.
+     - Not built yet (``boma:lut``, ``boma:check:lut_op``)
+   * - 11\. ``--shared-from``
+     - ``--shared-from 3`` got Ts/3 instead of Ts/2, so GBW came out 1.5 times too high
+     - medium
+     - The slot is Ts/max(2, L-s+1), and stages 1 to s-1 have their own op-amps.
+     - Not built yet (``boma:loop:timing``)
+   * - 12\. Spectrum window
+     - Without a window an ideal loop measures 101.2 dB at -6 dBFS instead of 126.1 dB
+     - high
+     - Coherent sampling, a 7-term Blackman-Harris window, the main-lobe bins as the
+       signal, and the slope taken at -6 dBFS.
+     - Not built yet (``boma:check:sqnr_slope``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken or reason for none
+     - Covered by
+   * - 1\. Slew from the previous output
+     - Slew and settling ignore the jump from the previous integrator's output to the next
+     - not rated
+     - The settle bench starts each slot with the op-amp holding the previous slot's output
+       (x_prev = +0.5 V) and Ci holding this integrator's output (x_held = -0.2 V), so the
+       output moves 1.0 V.
+     - tests/test_benches.py. Sizing from the loop's largest move is not built yet
+       (``boma:loop:requirements``).
+   * - 2\. Quantizer sampler
+     - The quantizer has no sampler while its input is undriven in phi1c
+     - not rated
+     - Recorded for the quantizer's description: sampling switches and hold capacitors
+       inside the quantizer cell open at the falling edge of phi1r, and its benches run
+       from the held capacitors.
+     - Not built yet (``quantizer:*``)
+   * - 3\. Clocking with later sharing
+     - The loop's delays cannot be clocked when sharing starts at stage 3
+     - not rated
+     - Recorded for the loop: slot order, bit timing and difference equations are defined
+       for every accepted ``--shared-from``, the coefficients are synthesised from them,
+       and the second loop simulation runs for s = 3 and 4.
+     - Not built yet (``boma:loop:coefficients``, ``boma:check:loop_second_sim``)

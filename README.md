@@ -1,0 +1,59 @@
+# boma-sizer
+
+boma-sizer sizes the op-amps of a switched-capacitor delta-sigma modulator from the loop
+that they serve. The reference design is the 4th-order audio modulator of the
+shared-amplifier paper, ported to SKY130 at 1.2 V. Integrator 1 has its own op-amp, and the
+last three integrators share one op-amp, each for a third of the sampling period. The
+shared op-amp sees a different set of capacitors in each slot, so the worst slot sets its
+GBW, slew rate and phase margin.
+
+## Status
+
+The first cut of the shared op-amp (opamp_shared) is sized by hand. We have:
+
+- its sizes in cells/opamp_shared.sizes.toml and the generator that writes the schematic
+  cells/opamp_shared.spice from them (`boma-sizer netlist`),
+- ngspice testbenches for the binding rows in benches/opamp_shared/,
+- a layout generator that writes Magic Tcl and, through Magic, the GDS (`boma-sizer layout`),
+- the signoff configuration signoff/opamp_shared.toml.
+
+The gm/ID tables (`lut`), the loop plan (`loop`), sizing from the plan (`opamp`), the
+before-and-after report (`verify`), the views and the quantizer are not built yet. Those
+commands exist and exit with status 2. signoff/pending lists every part that is still
+open, one row each, and `make pending` prints it.
+
+## Tools
+
+The project needs Python 3.11, ngspice 45, Magic, Netgen, KLayout, the sky130A PDK at
+`$PDK_ROOT` and `signoff`. The `signoff` tool must be on PATH and is not part of this
+repository. It judges what the project has built, and only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+## Getting started
+
+On a fresh machine:
+
+```
+make demo
+make test
+```
+
+`make demo` builds opamp_shared from source (schematic and layout) and runs signoff on it.
+`make test` runs the test suite. Run `make install` first to use a virtual environment in
+.venv, which every target then takes in place of python3.
+
+| target | what it does |
+|---|---|
+| install | creates .venv and installs the package with its test extra |
+| cells | writes cells/opamp_shared.spice from its sizes file |
+| layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
+| signoff | runs `signoff run signoff/opamp_shared.toml` |
+| pending | prints signoff/pending |
+| test | runs pytest on tests/ |
+| demo | cells, layout and signoff |
+| ci | test, cells, a check that cells/ matches the commit, layout, signoff and pending |
+
+The committed schematic must be exactly what `make cells` writes, so edit the sizes file
+and regenerate, never the schematic. CI runs .ci/run, which installs the project in a
+fresh virtual environment and then follows the ci target. It fails when signoff ends in
+FAIL or ERROR.
