@@ -5,7 +5,7 @@ from .. import kit, spice
 from . import topology
 
 MARGIN_V = 0.05
-VCM_V = 0.6
+VCM_V = 0.55
 VCMI_V = 0.9
 IBIAS_A = 10e-6
 QUANTITIES = ("id", "vds", "vdsat", "gm", "gds")
