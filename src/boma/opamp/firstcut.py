@@ -12,7 +12,7 @@ CAPSETS = {"i2": (0.25e-12, 0.25e-12, 0.50e-12, 0.35e-12),
            "i3": (0.25e-12, 0.25e-12, 0.50e-12, 0.35e-12),
            "i4": (0.25e-12, 0.25e-12, 0.50e-12, 0.15e-12)}  # Cs, Cdac, Ci, next stage, per side
 STEP_V = 0.3
-MOVE_V = 1.0  # previous slot's output to this slot's final value, differential, slewed half a side each
+MOVE_V = 1.0  # previous slot's output to this slot's final value, differential
 CAPS = ("cgg", "cdd")
 MIM_F_PER_UM2 = 2.0e-15
 MIM_F_PER_UM = 0.38e-15
@@ -47,9 +47,9 @@ def predict(cell, values):
 
     cc = mim_farads(cell.device("cca"))
     gm1, gm6 = get("m1a", "gm"), get("m6a", "gm")
-    tail, sink = get("m5", "id"), get("m7a", "id")
+    tail, sink, fold = get("m5", "id"), get("m7a", "id"), get("m8a", "id")
     cin = get("m1a", "cgg")
-    c1 = get("m6a", "cgg") + get("m4a", "cdd") + get("m8a", "cdd")
+    c1 = get("m6a", "cgg") + get("m4a", "cdd") + get("m9a", "cdd")
     sense = mim_farads(cell.device("csa"))
     cout = get("m6a", "cdd") + get("m7a", "cdd") + sense
     gbw = gm1 / (2 * math.pi * cc)
@@ -57,15 +57,16 @@ def predict(cell, values):
     for slot, (cs, cdac, ci, cnext) in CAPSETS.items():
         beta = ci / (ci + cs + cdac + cin)
         load = cnext + cout + (1 - beta) * ci
-        p2 = gm6 / (2 * math.pi * (load + c1 + load * c1 / cc))
-        slew = min(tail / cc, sink / (load + cc))
+        # Cc returns to the fold node, so the cascode buffers it and no feedforward zero appears
+        p2 = gm6 * cc / (2 * math.pi * c1 * (load + cc))
+        slew = 2 * min(min(tail / 2, fold) / cc, sink / (load + cc))  # differential, both sides moving
         need_gbw = required_gbw_hz(beta)
         rows.append({
             "slot": slot, "beta": beta, "cl_pf": load * 1e12, "gbw_mhz": gbw / 1e6, "need_gbw_mhz": need_gbw / 1e6,
             "p2_mhz": p2 / 1e6, "p2_over_beta_gbw": p2 / (beta * gbw),
             "pm_deg": 90 - math.degrees(math.atan(beta * gbw / p2)),
             "sr_v_per_us": slew / 1e6, "need_sr_v_per_us": required_sr_v_per_s(need_gbw, beta, STEP_V) / 1e6,
-            "t_slew_ns": MOVE_V / 2 / slew * 1e9,
+            "t_slew_ns": MOVE_V / slew * 1e9,
             "tau_ns": 1e9 / (2 * math.pi * beta * gbw)})
     return {"gm1_us": gm1 * 1e6, "gm1_over_id": gm1 / (tail / 2), "gm6_us": gm6 * 1e6, "gm6_over_id": gm6 / sink,
             "cin_ff": cin * 1e15, "c1_ff": c1 * 1e15, "cout_ff": cout * 1e15, "cc_ff": cc * 1e15,
@@ -91,7 +92,7 @@ def markdown(found):
         lines.append(f"| {name} | {one['gm1_us']:.0f} | {one['gm1_over_id']:.1f} | {one['gm6_us']:.0f} | {one['cin_ff']:.0f} | "
                      f"{one['c1_ff']:.0f} | {one['cout_ff']:.0f} | {one['idd_ua']:.0f} | {one['headroom_mv']:.0f} |")
     lines += ["", "| corner | slot | beta | CL (pF) | GBW (MHz) | GBW needed (MHz) | p2 (MHz) | p2/(beta GBW) | PM (deg) | "
-              "SR (V/us) | SR needed (V/us) | slew of the move (ns) | tau (ns) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "SR diff. (V/us) | SR needed (V/us) | slew of the move (ns) | tau (ns) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, one in found.items():
         for row in one["slots"]:
             lines.append(f"| {name} | {row['slot']} | {row['beta']:.3f} | {row['cl_pf']:.2f} | {row['gbw_mhz']:.1f} | "

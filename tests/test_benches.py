@@ -1,0 +1,385 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from boma import kit
+from boma.bench import compose, run_bench, run_benches
+from boma.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches/opamp_shared"
+CASES = ROOT / "tests/cases"
+TT = kit.Corner()
+SLOTS = ("i2", "i3", "i4")
+WORKERS = 3
+
+
+# SPECIFICATION AND CAPACITOR SETS
+
+def limit(figure, bound):
+    rows = tomllib.loads((ROOT / "signoff/opamp_shared.limits.toml").read_text())["spec"]
+    return next(row[bound] for row in rows if row["figure"] == figure)
+
+
+def deck_params(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(".param"):
+            for name, number, scale in re.findall(r"(\w+)=(-?[\d.]+(?:e-?\d+)?)(p|f|m|u|n)?(?=\s|$)", line):
+                found[name] = float(number) * {"p": 1e-12, "f": 1e-15, "m": 1e-3, "u": 1e-6, "n": 1e-9, "": 1}[scale]
+    return found
+
+
+CAPS = deck_params(BENCHES / "capsets.inc")
+CM_STATES = deck_params(BENCHES / "cm.sp")
+
+
+def cap(name, slot):
+    return CAPS[f"{name}_{slot}"]
+
+
+def beta(slot, cin):
+    ci = cap("ci", slot)
+    return ci / (ci + cap("cs", slot) + cap("cdac", slot) + cin)
+
+
+def band(slot):
+    return abs(cap("dvo", slot)) / 4096
+
+
+# CLOSED FORMS
+
+def settled_value(a0, slot, cin, start):
+    """Charge conservation on the summing nodes with a finite gain, from the held output `start`."""
+    ci = cap("ci", slot)
+    return (cap("xheld", slot) - cap("dvo", slot) + cin / ci * start / a0) / (1 + 1 / (a0 * beta(slot, cin)))
+
+
+def one_pole_settle_ns(a0, p1, slot, cin, start):
+    tau = 1 / (2 * math.pi * p1 * (1 + a0 * beta(slot, cin)))
+    return 1e9 * tau * math.log(abs(start - settled_value(a0, slot, cin, start)) / band(slot))
+
+
+def two_pole_error(a0, p1, p2, slot, cin, start, time):
+    """Step error of the closed two-pole loop, starting at rest (no slope) from the held output."""
+    w1, w2 = 2 * math.pi * p1, 2 * math.pi * p2
+    sigma = (w1 + w2) / 2
+    wd = math.sqrt(w1 * w2 * (1 + a0 * beta(slot, cin)) - sigma**2)
+    e0 = start - settled_value(a0, slot, cin, start)
+    return e0 * np.exp(-sigma * time) * (np.cos(wd * time) + sigma / wd * np.sin(wd * time)), math.pi / wd
+
+
+def two_pole_settle_ns(a0, p1, p2, slot, cin, start):
+    time = np.linspace(0, 250e-9, 2_000_001)
+    error, _ = two_pole_error(a0, p1, p2, slot, cin, start, time)
+    last = np.nonzero(np.abs(error) > band(slot))[0][-1]
+    return 1e9 * time[last]
+
+
+def unity_falls(loop):
+    """Frequencies where |loop| falls through one, each refined by bisection on a log scale."""
+    grid = np.logspace(3, 10, 70001)
+    above = np.abs(loop(grid)) > 1
+    falls = []
+    for index in np.nonzero(above[:-1] & ~above[1:])[0]:
+        low, high = math.log(grid[index]), math.log(grid[index + 1])
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if abs(loop(math.exp(middle))) > 1 else (low, middle)
+        falls.append(math.exp(high))
+    return falls
+
+
+def phase_margin(loop, phase_deg=None):
+    """180 + phase at the last fall through unity; phase_deg gives the unwrapped phase where it passes -180."""
+    crossing = unity_falls(loop)[-1]
+    return 180 + (phase_deg(crossing) if phase_deg else math.degrees(np.angle(loop(crossing))))
+
+
+def stiff_two_pole_loop(a0, p1, p2, slot, cin):
+    return lambda f: beta(slot, cin) * a0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def output_resistance_loop(a0, p1, r2, slot, cin):
+    """Single pole behind r2, loaded by the next stage's Cs and by Ci in series with the summing node."""
+    ci, shunt = cap("ci", slot), cap("cs", slot) + cap("cdac", slot) + cin
+    load = cap("cnext", slot) + ci * shunt / (ci + shunt)
+    return lambda f: beta(slot, cin) * a0 / ((1 + 1j * f / p1) * (1 + 2j * math.pi * f * r2 * load))
+
+
+def resonant_loop(a0, p1, f2, q2, slot, cin):
+    loop = lambda f: beta(slot, cin) * a0 / ((1 + 1j * f / p1) * (1 - (f / f2) ** 2 + 1j * f / (q2 * f2)))
+    phase = lambda f: -math.degrees(math.atan(f / p1)) - math.degrees(math.atan2(f / (q2 * f2), 1 - (f / f2) ** 2))
+    return loop, phase
+
+
+def p2_for_margin(a0, p1, slot, cin, target):
+    low, high = 1e6, 1e11
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if phase_margin(stiff_two_pole_loop(a0, p1, middle, slot, cin)) < target else (low, middle)
+    return high
+
+
+def p1_for_settle(a0, slot, cin, target_ns):
+    start = cap("xprev", slot)
+    tau = target_ns * 1e-9 / math.log(abs(start - settled_value(a0, slot, cin, start)) / band(slot))
+    return 1 / (2 * math.pi * tau * (1 + a0 * beta(slot, cin)))
+
+
+def ringing_poles(a0, slot, cin, zeta, fn):
+    wn = 2 * math.pi * fn
+    w2 = 2 * zeta * wn
+    w1 = wn**2 / (w2 * (1 + a0 * beta(slot, cin)))
+    return w1 / (2 * math.pi), w2 / (2 * math.pi)
+
+
+# MACRO MODELS
+
+def variant(folder, case, name, **values):
+    text = (CASES / f"{case}.spice").read_text()
+    for key, value in values.items():
+        text, count = re.subn(rf"^\.param {key}=.*$", f".param {key}={value!r}", text, flags=re.M)
+        assert count == 1, f"{case} has no parameter {key}"
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+A0 = 1e4
+CIN = 10e-15
+SETTLE_NS = {"settle_fast": 62.6, "settle_slow": 63.6}
+PM_DEG = {"pm_low": 54.0, "pm_high": 56.0}
+RING = dict(zeta=0.42, fn=84e6)
+LOADED = dict(a1=A0, p1=1e4, r2=3.4e3, cin=200e-15)
+RESONANT = dict(p1=1e4, f2=200e6, q2=6)
+GAIN_DB = {"gain_low": 61.9, "gain_high": 62.1}
+SWING = {"swing_low": (0.95, 1.19 * math.sqrt(2) - 0.95, 5e-3), "swing_high": (1.21 * math.sqrt(2) - 0.95, 0.95, -5e-3)}
+CM_MV = {"cm_low": 9.9e-3, "cm_high": -10.1e-3}
+CM_SLOPE = dict(cmoff=2e-3, cmslope=0.02)
+IDD_UA = {"idd_low": 339e-6, "idd_high": 341e-6}
+
+
+def cases(folder):
+    """Every bench run of this file as (key, deck, netlist), so that one pool runs them all."""
+    runs = []
+    for key, target in SETTLE_NS.items():
+        p1 = p1_for_settle(A0, "i2", CIN, target)
+        runs.append((key, "settle", variant(folder, "opamp_poles", key, a1=A0, p1=p1, cin=CIN)))
+    p1, p2 = ringing_poles(A0, "i2", CIN, **RING)
+    runs.append(("settle_ring", "settle", variant(folder, "opamp_poles", "settle_ring", a1=A0, p1=p1, p2=p2, cin=CIN)))
+    for key, target in PM_DEG.items():
+        p2 = p2_for_margin(A0, 1e4, "i2", CIN, target)
+        runs.append((key, "phases", variant(folder, "opamp_poles", key, a1=A0, p1=1e4, p2=p2, cin=CIN)))
+    runs.append(("pm_loaded", "phases", variant(folder, "opamp_poles", "pm_loaded", **LOADED)))
+    runs.append(("pm_resonant", "phases", variant(folder, "opamp_resonant", "pm_resonant", a1=A0, **RESONANT)))
+    runs.append(("pm_none", "phases", variant(folder, "opamp_poles", "pm_none", a1=1.5)))
+    for key, gain_db in GAIN_DB.items():
+        a1 = 10 ** (gain_db / 20)
+        runs.append((key, "dcgain", variant(folder, "opamp_clip", key, a1=a1, vos=5e-3, vhigh=1.0, vlow=1.0)))
+    for key, (vhigh, vlow, vos) in SWING.items():
+        runs.append((key, "swing", variant(folder, "opamp_clip", key, vhigh=vhigh, vlow=vlow, vos=vos)))
+    runs.append(("swing_none", "swing", variant(folder, "opamp_clip", "swing_none", vhigh=1e3, vlow=1e3)))
+    for key, offset in CM_MV.items():
+        runs.append((key, "cm", variant(folder, "opamp_poles", key, cmoff=offset)))
+    runs.append(("cm_slope", "cm", variant(folder, "opamp_poles", "cm_slope", **CM_SLOPE)))
+    for key, current in IDD_UA.items():
+        runs.append((key, "idd", variant(folder, "opamp_poles", key, isup=current)))
+    return runs
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    runs = cases(folder)
+    tasks = [dict(deck=BENCHES / f"{deck}.sp", cell_netlist=netlist, corner=TT, folder=folder / key) for key, deck, netlist in runs]
+    return {key: result for (key, _, _), result in zip(runs, run_benches(tasks, workers=WORKERS))}
+
+
+def figures(results, key):
+    if isinstance(results[key], Exception):
+        raise results[key]
+    return results[key]
+
+
+# DC GAIN
+
+@pytest.mark.parametrize("key", GAIN_DB)
+def test_gain_through_an_offset_that_would_rail_the_open_loop(results, key):
+    a0 = 10 ** (GAIN_DB[key] / 20)
+    vod = 5e-3 * a0 / (1 + a0)
+    expected = 20 * math.log10(a0 * (1 - vod**2))
+    gain_db = figures(results, key)["gain_db"]
+    assert gain_db == pytest.approx(expected, abs=0.01)
+    assert (gain_db >= limit("dcgain.gain_db", "min")) == (key == "gain_high")
+
+
+# SETTLING
+
+@pytest.mark.parametrize("key", SETTLE_NS)
+def test_one_pole_settling_either_side_of_the_limit(results, key):
+    found = figures(results, key)
+    p1 = p1_for_settle(A0, "i2", CIN, SETTLE_NS[key])
+    for slot in SLOTS:
+        start = found[f"vod_start_{slot}"]
+        assert start == pytest.approx(cap("xprev", slot), abs=1e-3)
+        assert found[f"vod_final_{slot}"] == pytest.approx(settled_value(A0, slot, CIN, start), abs=20e-6)
+        settle_ns = found[f"t_settle_ns_{slot}"]
+        assert settle_ns == pytest.approx(one_pole_settle_ns(A0, p1, slot, CIN, start), abs=0.3)
+        assert (settle_ns <= limit(f"settle.t_settle_ns_{slot}", "max")) == (key == "settle_fast")
+
+
+def test_ringing_settling_takes_the_last_exit_from_the_band(results):
+    found = figures(results, "settle_ring")
+    p1, p2 = ringing_poles(A0, "i2", CIN, **RING)
+    for slot in SLOTS:
+        start = found[f"vod_start_{slot}"]
+        expected = two_pole_settle_ns(A0, p1, p2, slot, CIN, start)
+
+        # the case is well posed only if the peaks either side of the last exit are clear of the band
+        _, half_period = two_pole_error(A0, p1, p2, slot, CIN, start, np.zeros(1))
+        peaks, _ = two_pole_error(A0, p1, p2, slot, CIN, start, np.arange(1, 400) * half_period)
+        last = np.nonzero(np.abs(peaks) > band(slot))[0][-1]
+        assert abs(peaks[last]) > 1.5 * band(slot) and abs(peaks[last + 1]) < 0.7 * band(slot)
+
+        # the error first dips into the band near its first zero, several periods before the exit
+        time = np.linspace(0, 250e-9, 250_001)
+        error, _ = two_pole_error(A0, p1, p2, slot, CIN, start, time)
+        first_ns = 1e9 * time[np.nonzero(np.abs(error) < band(slot))[0][0]]
+        assert expected - first_ns > 4e9 * half_period
+
+        assert found[f"t_settle_ns_{slot}"] == pytest.approx(expected, abs=0.5)
+
+
+# PHASE MARGIN
+
+@pytest.mark.parametrize("key", PM_DEG)
+def test_two_pole_margin_either_side_of_the_limit(results, key):
+    found = figures(results, key)
+    p2 = p2_for_margin(A0, 1e4, "i2", CIN, PM_DEG[key])
+    for slot in SLOTS:
+        margin = found[f"pm_deg_{slot}"]
+        assert margin == pytest.approx(phase_margin(stiff_two_pole_loop(A0, 1e4, p2, slot, CIN)), abs=0.3)
+        assert (margin >= limit(f"phases.pm_deg_{slot}", "min")) == (key == "pm_high")
+
+
+def test_margin_follows_each_slots_load_and_input_capacitance(results):
+    found = figures(results, "pm_loaded")
+    a0, p1, r2, cin = LOADED["a1"], LOADED["p1"], LOADED["r2"], LOADED["cin"]
+    margins = {slot: phase_margin(output_resistance_loop(a0, p1, r2, slot, cin)) for slot in SLOTS}
+    assert margins["i4"] - margins["i2"] > 3
+    for slot in SLOTS:
+        assert found[f"pm_deg_{slot}"] == pytest.approx(margins[slot], abs=0.3)
+
+
+def test_margin_is_taken_at_the_last_unity_crossing(results):
+    found = figures(results, "pm_resonant")
+    for slot in SLOTS:
+        loop, phase = resonant_loop(A0, slot=slot, cin=CIN, **RESONANT)
+        falls = unity_falls(loop)
+        assert len(falls) == 2 and 180 + phase(falls[0]) > 55 > 180 + phase(falls[1])
+        assert found[f"f_cross_mhz_{slot}"] == pytest.approx(falls[-1] / 1e6, rel=0.005)
+        assert found[f"pm_deg_{slot}"] == pytest.approx(phase_margin(loop, phase), abs=0.5)
+
+
+def test_loop_without_a_unity_crossing_fails(results):
+    with pytest.raises(SpiceError):
+        figures(results, "pm_none")
+
+
+# SWING
+
+@pytest.mark.parametrize("key", SWING)
+def test_asymmetric_clipping_in_both_orders(results, key):
+    vhigh, vlow, _ = SWING[key]
+    found = figures(results, key)
+    assert found["vod_high"] == pytest.approx(vhigh / math.sqrt(2), abs=2e-3)
+    assert found["vod_low"] == pytest.approx(-vlow / math.sqrt(2), abs=2e-3)
+    assert found["vpp_diff"] == pytest.approx((vhigh + vlow) / math.sqrt(2), abs=3e-3)
+    assert (found["vpp_diff"] >= limit("swing.vpp_diff", "min")) == (key == "swing_high")
+
+
+def test_swing_without_clipping_fails(results):
+    with pytest.raises(SpiceError, match="stays above half"):
+        figures(results, "swing_none")
+
+
+# COMMON MODE
+
+@pytest.mark.parametrize("key", CM_MV)
+def test_cm_error_either_side_of_the_limit(results, key):
+    found = figures(results, key)
+    for slot in SLOTS:
+        error_mv = found[f"cm_err_mv_{slot}"]
+        assert error_mv == pytest.approx(1000 * abs(CM_MV[key]), abs=0.05)
+        assert (error_mv <= limit(f"cm.cm_err_mv_{slot}", "max")) == (key == "cm_low")
+
+
+def test_cm_error_is_read_at_the_end_of_each_slot(results):
+    found = figures(results, "cm_slope")
+    for slot in SLOTS:
+        vod = found[f"vod_end_{slot}"]
+        assert vod == pytest.approx(CM_STATES[f"x0_{slot}"], abs=2e-3)
+        expected = 1000 * abs(CM_SLOPE["cmoff"] + CM_SLOPE["cmslope"] * vod)
+        assert found[f"cm_err_mv_{slot}"] == pytest.approx(expected, abs=0.05)
+    assert len({round(found[f"cm_err_mv_{slot}"], 1) for slot in SLOTS}) == 3
+
+
+# SUPPLY CURRENT
+
+@pytest.mark.parametrize("key", IDD_UA)
+def test_supply_current_either_side_of_the_limit(results, key):
+    idd_ua = figures(results, key)["idd_ua"]
+    assert idd_ua == pytest.approx(1e6 * IDD_UA[key] + 10, abs=0.01)
+    assert (idd_ua <= limit("idd.idd_ua", "max")) == (key == "idd_low")
+
+
+# BAD INPUT
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(SpiceError, match="no cell netlist"):
+        run_bench(BENCHES / "idd.sp", tmp_path / "absent.spice", TT, folder=tmp_path / "run")
+
+
+def test_missing_deck_raises(tmp_path):
+    with pytest.raises(SpiceError, match="no bench deck"):
+        run_bench(BENCHES / "absent.sp", CASES / "opamp_poles.spice", TT, folder=tmp_path / "run")
+
+
+@pytest.mark.parametrize("damage", ["truncated", "unbalanced", "renamed", "ports"])
+def test_garbled_netlist_raises(tmp_path, damage):
+    text = (CASES / "opamp_poles.spice").read_text()
+    text = {
+        "truncated": text[: len(text) // 2],
+        "unbalanced": text.replace("+{vos})", "+{vos}"),
+        "renamed": text.replace(".subckt opamp_shared", ".subckt nokit"),
+        "ports": text.replace("vcm ibias vdd vss", "vcm vdd vss"),
+    }[damage]
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(text)
+    with pytest.raises(SpiceError):
+        run_bench(BENCHES / "idd.sp", netlist, TT, folder=tmp_path / "run")
+
+
+def test_unknown_process_raises(tmp_path):
+    with pytest.raises(kit.KitError, match="nokit"):
+        run_bench(BENCHES / "idd.sp", CASES / "opamp_poles.spice", kit.Corner("nokit"), folder=tmp_path / "run")
+
+
+def test_deck_that_loads_models_is_refused(tmp_path):
+    deck = tmp_path / "idd.sp"
+    deck.write_text((BENCHES / "idd.sp").read_text().replace(".include bias.inc", f".include {BENCHES / 'bias.inc'}\n.lib sky130.lib.spice tt"))
+    with pytest.raises(SpiceError, match="loads no models"):
+        compose(deck, CASES / "opamp_poles.spice", TT)
+
+
+def test_composed_deck_swaps_the_cell_and_inlines_includes():
+    text = compose(BENCHES / "settle.sp", CASES / "opamp_poles.spice", TT)
+    assert "cells/opamp_shared.spice" not in text
+    assert text.count(".subckt opamp_shared") == 1
+    assert ".model swi sw" in text and ".param cs_i2=" in text
+    assert re.search(r"^\.temp 27$", text, re.M) and not re.search(r"^\.lib\b", text, re.M)
