@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 SIZES := cells/opamp_shared.sizes.toml
 
-.PHONY: install cells layout signoff pending test demo ci check-cells
+.PHONY: install cells layout prelayout signoff pending test demo ci check-cells
 
 install:
 	$(BASE_PYTHON) -m venv .venv
@@ -26,6 +26,10 @@ check-cells:
 layout:
 	mkdir -p build/layout build/gds
 	$(PYTHON) -m boma.layout.opamp_shared --sizes $(SIZES) --tcl build/layout/opamp_shared.tcl --gds build/gds/opamp_shared.gds
+
+# every bench on the schematic at the nine corner and temperature points, worst figure per row
+prelayout:
+	$(PYTHON) -m boma.bench.sweep --netlist cells/opamp_shared.spice
 
 # SIGNOFF
 signoff:

@@ -28,16 +28,20 @@ First review
    * - 2\. Phase-margin slot
      - Sizing for 55 deg at the largest CL (i2) leaves i3 at 51.8 deg
      - high
-     - The first cut takes the worst slot by beta x CL in the hand calculation (see
-       doc/opamp_shared_first_cut.md). The phases bench measures every slot.
-     - Picker test in both orders not built yet (``boma:opamp:shared``)
+     - The first cut takes the worst slot by beta x CL in the hand calculation (Shared
+       op-amp, first cut: "Hand calculation"). The phases bench measures every slot; with
+       the provisional sets i2 and i3 are the worst at every point.
+     - pm_i2, pm_i3 and pm_i4 in ``signoff run`` (worst 60.1 deg after extraction). The
+       sizer's picker test in both orders is not built yet (``boma:opamp:shared``)
    * - 3\. Headroom and gain at 1.2 V
      - No input pair works at a 0.6 V input common mode, and L = 0.35 um gives about
        58.6 dB
      - high
-     - NMOS input pair with its common mode vcmi = 0.9 V set by the testbench, and long
-       lengths in the gain path (see doc/opamp_shared_first_cut.md).
-     - tests/test_oppoint.py. The schematic does not yet hold every row
+     - NMOS input pair with its common mode vcmi = 0.9 V set by the testbench, a folded
+       cascode first stage and lengths of 1 to 2 um in the gain path (Shared op-amp,
+       first cut: "Circuit").
+     - tests/test_oppoint.py (least margin 52.1 mV) and dc_gain in ``signoff run``
+       (worst 64.17 dB after extraction). The schematic is not yet gated on every row
        (``boma:prelayout``), and the sizer's refusal of 0.6 V is not built yet
        (``boma:opamp:shared``).
    * - 4\. Second loop simulation
@@ -51,21 +55,25 @@ First review
        reference fails a 62 dB design
      - medium
      - The settle window is 63.1 ns, measured against the run's own final value from an
-       extended run.
-     - tests/test_benches.py
+       extended run of four slots.
+     - tests/test_benches.py and settle_i2 to settle_i4 in ``signoff run``, which are not
+       met yet (``opamp_shared:spec:settle_i2`` and the next two rows)
    * - 6\. Two-pole settling
      - At beta = 0.45 and 55 deg the step takes 113.6 ns against 65.1 ns for one pole
      - high
-     - The first cut is sized by hand for p2 >= 2 beta GBW in every slot (see
-       doc/opamp_shared_first_cut.md).
-     - Budget test against the closed-form two-pole step not built yet
-       (``boma:opamp:shared``)
+     - The first cut is sized by hand for p2 >= 2 beta GBW in every slot (4.7 to 6.5 in
+       the hand calculation). The measured margins show a further pole at the fold nodes
+       that the hand formula leaves out (Shared op-amp, first cut: "Measured").
+     - The settle and phases benches in ``signoff run``. The budget test against the
+       closed-form two-pole step is not built yet (``boma:opamp:shared``)
    * - 7\. GBW check
      - A GBW formula without 2 pi is sized into, and ngspice agrees with it
      - high
      - Pin the formulas with the hand values 41.96 MHz and 39.5 V/us within 1 %, and read
        GBW a decade below the crossover.
-     - Not built yet (``boma:check:gbw_sr``, ``boma:fault:gbw_2pi``)
+     - tests/test_firstcut.py pins the first cut's formulas to the hand values. The
+       comparison with ngspice .ac and .tran and its planted fault are not built yet
+       (``boma:check:gbw_sr``, ``boma:fault:gbw_2pi``)
    * - 8\. Provisional capacitor sets
      - Without a DAC capacitor at i3 and i4 no NTF is stable
      - medium
@@ -111,22 +119,25 @@ Second review
    * - 1\. Slew from the previous output
      - Slew and settling ignore the jump from the previous integrator's output to the next
      - not rated
-     - The settle bench starts each slot with the op-amp holding the previous slot's output
-       (x_prev = +0.5 V) and Ci holding this integrator's output (x_held = -0.2 V), so the
-       output moves 1.0 V.
-     - tests/test_benches.py. Sizing from the loop's largest move is not built yet
-       (``boma:loop:requirements``).
+     - The case held: on the schematic the move adds 12.6 ns at tt 27 C (40.4 to
+       53.0 ns) and 17.2 ns at ss 85 C (49.2 to 66.4 ns). The settle bench now starts each
+       slot with the op-amp holding the previous slot's output (x_prev = +0.5 V) and Ci
+       holding this integrator's output (x_held = -0.2 V), so the output moves 1.0 V.
+     - tests/test_benches.py and settle_i2 to settle_i4 in ``signoff run``, not met yet
+       (``opamp_shared:spec:settle_i2`` and the next two rows). Sizing from the loop's
+       largest move is not built yet (``boma:loop:requirements``).
    * - 2\. Quantizer sampler
      - The quantizer has no sampler while its input is undriven in phi1c
      - not rated
      - Recorded for the quantizer's description: sampling switches and hold capacitors
        inside the quantizer cell open at the falling edge of phi1r, and its benches run
-       from the held capacitors.
-     - Not built yet (``quantizer:*``)
+       from the held capacitors. Nothing was simulated: the quantizer does not exist.
+     - Not built yet (``quantizer:*``, ``boma:quantizer:kickback``)
    * - 3\. Clocking with later sharing
      - The loop's delays cannot be clocked when sharing starts at stage 3
      - not rated
      - Recorded for the loop: slot order, bit timing and difference equations are defined
        for every accepted ``--shared-from``, the coefficients are synthesised from them,
-       and the second loop simulation runs for s = 3 and 4.
+       and the second loop simulation runs for s = 3 and 4. Nothing was simulated: the
+       loop model does not exist.
      - Not built yet (``boma:loop:coefficients``, ``boma:check:loop_second_sim``)

@@ -9,18 +9,27 @@ GBW, slew rate and phase margin.
 
 ## Status
 
-The first cut of the shared op-amp (opamp_shared) is sized by hand. We have:
+The first cut of the shared op-amp (opamp_shared) is sized by hand: a folded-cascode first
+stage with an NMOS input pair, a class-A second stage, compensation capacitors returned to
+the fold nodes, and a continuous-time CMFB with a resistive divider. Its output common mode
+follows vcm (0.55 V in every bench); the input common mode vcmi (0.9 V) comes from the
+benches' own reference. The design, its hand calculation and every measured figure with
+the run that made it are in "Shared op-amp, first cut" (doc/), and the design review's
+findings with the test or run covering each are in "Design review" (doc/). We have:
 
 - its sizes in cells/opamp_shared.sizes.toml and the generator that writes the schematic
   cells/opamp_shared.spice from them (`boma-sizer netlist`),
-- ngspice testbenches for the binding rows in benches/opamp_shared/,
+- ngspice testbenches for the binding rows in benches/opamp_shared/, each a plain deck
+  that also runs by hand, with tests on analytic macro-models in tests/cases/,
 - a layout generator that writes Magic Tcl and, through Magic, the GDS (`boma-sizer layout`),
-- the signoff configuration signoff/opamp_shared.toml.
+- the signoff configuration signoff/opamp_shared.toml with its planted faults in tests/faults/.
 
-The gm/ID tables (`lut`), the loop plan (`loop`), sizing from the plan (`opamp`), the
-before-and-after report (`verify`), the views and the quantizer are not built yet. Those
-commands exist and exit with status 2. signoff/pending lists every part that is still
-open, one row each, and `make pending` prints it.
+signoff ends this design in SIGNOFF OPEN: DRC, LVS and extraction are clean, and the rows
+not met yet (settling in each slot, the common mode over mismatch) stand in
+signoff/pending with their best figures. The gm/ID tables (`lut`), the loop plan (`loop`),
+sizing from the plan (`opamp`), the before-and-after report (`verify`), the views and the
+quantizer are not built yet. Those commands exist and exit with status 2. signoff/pending
+lists every part that is still open, one row each, and `make pending` prints it.
 
 ## Tools
 
@@ -47,6 +56,7 @@ make test
 | install | creates .venv and installs the package with its test extra |
 | cells | writes cells/opamp_shared.spice from its sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
+| prelayout | runs every bench on the schematic at the nine corner and temperature points and prints the worst figure of each row |
 | signoff | runs `signoff run signoff/opamp_shared.toml` |
 | pending | prints signoff/pending |
 | test | runs pytest on tests/ |
