@@ -40,8 +40,8 @@ First review
      - NMOS input pair with its common mode vcmi = 0.9 V set by the testbench, a folded
        cascode first stage and lengths of 1 to 2 um in the gain path (Shared op-amp,
        first cut: "Circuit").
-     - tests/test_oppoint.py (least margin 52.1 mV) and dc_gain in ``signoff run``
-       (worst 64.17 dB after extraction). The schematic is not yet gated on every row
+     - tests/test_oppoint.py (least margin 52.2 mV) and dc_gain in ``signoff run``
+       (worst 64.19 dB after extraction). The schematic is not yet gated on every row
        (``boma:prelayout``), and the sizer's refusal of 0.6 V is not built yet
        (``boma:opamp:shared``).
    * - 4\. Second loop simulation
@@ -61,8 +61,8 @@ First review
    * - 6\. Two-pole settling
      - At beta = 0.45 and 55 deg the step takes 113.6 ns against 65.1 ns for one pole
      - high
-     - The first cut is sized by hand for p2 >= 2 beta GBW in every slot (4.7 to 6.5 in
-       the hand calculation). The measured margins show a further pole at the fold nodes
+     - The first cut is sized from a hand calculation for p2 >= 2 beta GBW in every slot
+       (4.7 to 6.5 in that calculation). The measured margins show a further pole at the fold nodes
        that the hand formula leaves out (Shared op-amp, first cut: "Measured").
      - The settle and phases benches in ``signoff run``. The budget test against the
        closed-form two-pole step is not built yet (``boma:opamp:shared``)
@@ -83,8 +83,12 @@ First review
    * - 9\. CI budget
      - 330 runs with 15 s transients take about 74 min on 2 cores
      - high
-     - CI runs the short form of every bench.
-     - The benchmark of .ci/run on 2 cores with BOMA_JOBS=2 is not run yet
+     - CI runs the short form of every bench; signoff runs them at the nine points and
+       over 40 mismatch samples.
+     - .ci/run on a clean clone held to 2 cores (taskset -c 0,1, so BOMA_JOBS=2 and
+       signoff two runs at a time), 2026-12-23, on the commit before the CMFB's last
+       change (same benches, checks and faults): 25 min in all, 24.4 min of it the spec
+       check. It is a run, not a test: nothing holds the time.
    * - 10\. Tables, finger width and start-up mode
      - pfet_01v8_lvt gives 0.96 uA/um with 2 um fingers and 0.72 with 10 um, and hsa
        mode changes the result again

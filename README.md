@@ -9,18 +9,19 @@ GBW, slew rate and phase margin.
 
 ## Status
 
-The first cut of the shared op-amp (opamp_shared) is sized by hand: a folded-cascode first
-stage with an NMOS input pair, a class-A second stage, compensation capacitors returned to
-the fold nodes, and a continuous-time CMFB with a resistive divider. Its output common mode
-follows vcm (0.55 V in every bench); the input common mode vcmi (0.9 V) comes from the
-benches' own reference. The design, its hand calculation and every measured figure with
-the run that made it are in "Shared op-amp, first cut" (doc/), and the design review's
-findings with the test or run covering each are in "Design review" (doc/). We have:
+The first cut of the shared op-amp (opamp_shared) is sized from a hand calculation: a
+folded-cascode first stage with an NMOS input pair, a class-A second stage, compensation
+capacitors returned to the fold nodes, and a continuous-time CMFB with a resistive
+divider. Its output common mode follows vcm (0.55 V in every bench); the input common mode
+vcmi (0.9 V) comes from the benches' own reference. The design, its hand calculation and
+every measured figure with the run that made it are in "Shared op-amp, first cut" (doc/),
+and the design review's findings with the test or run covering each are in "Design review"
+(doc/). We have:
 
 - its sizes in cells/opamp_shared.sizes.toml and the generator that writes the schematic
   cells/opamp_shared.spice from them (`boma-sizer netlist`),
 - ngspice testbenches for the binding rows in benches/opamp_shared/, each a plain deck
-  that also runs by hand, with tests on analytic macro-models in tests/cases/,
+  that also runs directly in ngspice, with tests on analytic macro-models in tests/cases/,
 - a layout generator that writes Magic Tcl and, through Magic, the GDS (`boma-sizer layout`),
 - the signoff configuration signoff/opamp_shared.toml with its planted faults in tests/faults/.
 

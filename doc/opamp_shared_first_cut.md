@@ -2,15 +2,16 @@
 
 opamp_shared is the fully differential two-stage op-amp with continuous-time CMFB that
 integrates stages 2, 3 and 4 of the 4th-order audio modulator in turn, one third of the
-sampling period each. This first cut is sized by hand, before the tool that will size it
-from the loop plan exists. Its sizes are in cells/opamp_shared.sizes.toml; the schematic
-cells/opamp_shared.spice and the layout are both generated from that file
-(`make cells layout`).
+sampling period each. This first cut is sized from a hand calculation, before the tool
+that will size it from the loop plan exists. Its sizes are in
+cells/opamp_shared.sizes.toml; the schematic cells/opamp_shared.spice and the layout are
+both generated from that file (`make cells layout`).
 
 Verdict of the signoff run on this design: **SIGNOFF OPEN**. DRC, LVS and extraction are
-clean; 11 of the 17 binding rows are met after extraction at all nine points; the three
-settling rows and the three mismatch rows of the common mode are not, and stand in
-signoff/pending with their best figures.
+clean; 11 of the 17 binding rows are met after extraction at all nine points and over
+mismatch; the three settling rows (worst 68.6 and 71.5 ns against 63.1 ns) and the three
+mismatch rows of the common mode (worst 10.9 mV against 10 mV, 1 or 2 of 40 samples out)
+are not, and stand in signoff/pending with their best figures.
 
 ## Circuit
 
@@ -23,9 +24,9 @@ signoff/pending with their best figures.
 | NMOS sinks | m8a, m8b: L 2 um, 6 fingers, 15 uA each, gate cmn from the CMFB; cascodes m9a, m9b (L 0.5 um, gate vbnc) | the CMFB sets the first stage's output common mode through these |
 | second stage | m6a, m6b: pfet, L 1 um, 28 fingers of 4 um; m7a, m7b: nfet, L 2 um, 40 fingers, 100 uA each | class-A common-source stage |
 | compensation | cca, ccb: cap_mim_m3_1 17 x 17 um (about 0.60 pF) from each output to the fold node of the same signal path | indirect (cascode) compensation: the cascode passes the capacitor's current, so there is no feed-forward zero and no nulling resistor is needed |
-| CMFB sense | rsa, rsb (10 segments each) from the outputs and rsu (5 segments) from vdd to cms; csa, csb (5 x 5 um) and csu (3 x 3 um) in parallel | cms = (outp + outn)/4 + vdd/2; the capacitors keep the divider's ratio at high frequency |
-| CMFB reference | rra (5 segments) from vcm and rru (5 segments) from vdd to cmr | cmr = (vcm + vdd)/2, the same ratio as the sense divider |
-| CMFB amplifier | mc1, mc2: nfet, L 1 um, 4 fingers; tail mc5 15 uA; PMOS loads mpa, mpb (15 uA, cascoded by mpac, mpbc); cascoded NMOS diodes mc7/mc7c, mc8/mc8c | the current left over in mc7 is mirrored 2:1 into m8a, m8b |
+| CMFB sense | rsa, rsb (10 segments each) from the outputs and rsu (10 segments) from vdd to cms; csa, csb (5 x 5 um) to the outputs and csu (3 x 3 um) to vdd | cms = (outp + outn)/3 + vdd/3 |
+| CMFB reference | rra, rrb (10 segments each) from vcm and rru (10 segments) from vdd to cmr, a replica of the sense divider; cda (20 x 20 um) to vcm and cdu (14 x 14 um) to vdd | cmr = (2 vcm + vdd)/3 = 0.767 V; every segment carries the same voltages as its twin in the sense divider, and the capacitors, in the divider's ratio, hold cmr at high frequency |
+| CMFB amplifier | mc1, mc2: nfet, L 1 um, 16 fingers; tail mc5 15 uA; PMOS loads mpa, mpb (15 uA, cascoded by mpac, mpbc); cascoded NMOS diodes mc7/mc7c, mc8/mc8c | the current left over in mc7 is mirrored 2:1 into m8a, m8b |
 | bias | mb, mbn, mbc (vbpc), mbn2, mbp, mbpc (vbp), mpbn, mbnc (vbnc) | all from the one ibias reference |
 
 Every resistor segment is sky130_fd_pr__res_high_po_0p35, 75 um long. An earlier
@@ -38,7 +39,8 @@ straight from vcm.
 
 Ports: inp inn outp outn vcm ibias vdd vss. vcm is 0.55 V in every bench, ibias 10 uA
 from the testbench, and the input common mode vcmi 0.9 V comes from the benches' own
-reference. The layout is 247.7 x 241.3 um (59 890 um², figure printed by the signoff run).
+reference. The layout is 247.7 x 258.3 um (64 105 um², figure printed by the signoff run).
+LVS matches 101 devices: 34 transistors, 60 resistor segments and 7 capacitors.
 
 ## Hand calculation
 
@@ -53,8 +55,8 @@ hand values 41.96 MHz and 39.5 V/us of the architecture. The run of 2026-12-23 p
 
 | corner | gm1 (uS) | gm1/ID | gm6 (uS) | Cin (fF) | C1 (fF) | Cout (fF) | idd (uA) | worst Vds-Vdsat (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C | 236 | 16.3 | 939 | 56 | 472 | 60 | 320 | 74 |
-| ss_rhigh_chigh_27C | 233 | 16.2 | 966 | 56 | 460 | 60 | 319 | 63 |
+| tt_27C | 236 | 16.3 | 940 | 56 | 472 | 60 | 320 | 74 |
+| ss_rhigh_chigh_27C | 233 | 16.2 | 967 | 56 | 460 | 60 | 318 | 63 |
 | ff_rlow_clow_27C | 239 | 16.5 | 907 | 55 | 485 | 59 | 321 | 75 |
 
 | corner | slot | beta | CL (pF) | GBW (MHz) | GBW needed (MHz) | p2 (MHz) | p2/(beta GBW) | PM (deg) | SR diff. (V/us) | SR needed (V/us) | slew of the move (ns) | tau (ns) |
@@ -64,16 +66,15 @@ hand values 41.96 MHz and 39.5 V/us of the architecture. The run of 2026-12-23 p
 | tt_27C | i4 | 0.474 | 0.47 | 62.2 | 44.3 | 178 | 6.03 | 80.6 | 48 | 39.5 | 20.9 | 5.41 |
 | ss_rhigh_chigh_27C | i2 | 0.474 | 0.67 | 61.3 | 44.3 | 158 | 5.45 | 79.6 | 48 | 39.5 | 21.0 | 5.48 |
 | ss_rhigh_chigh_27C | i3 | 0.474 | 0.67 | 61.3 | 44.3 | 158 | 5.45 | 79.6 | 48 | 39.5 | 21.0 | 5.48 |
-| ss_rhigh_chigh_27C | i4 | 0.474 | 0.47 | 61.3 | 44.3 | 187 | 6.46 | 81.2 | 48 | 39.5 | 21.0 | 5.48 |
-| ff_rlow_clow_27C | i2 | 0.474 | 0.67 | 63.0 | 44.3 | 141 | 4.71 | 78.0 | 48 | 39.5 | 20.8 | 5.33 |
-| ff_rlow_clow_27C | i3 | 0.474 | 0.67 | 63.0 | 44.3 | 141 | 4.71 | 78.0 | 48 | 39.5 | 20.8 | 5.33 |
+| ss_rhigh_chigh_27C | i4 | 0.474 | 0.47 | 61.3 | 44.3 | 188 | 6.46 | 81.2 | 48 | 39.5 | 21.0 | 5.48 |
+| ff_rlow_clow_27C | i2 | 0.474 | 0.67 | 63.0 | 44.3 | 141 | 4.72 | 78.0 | 48 | 39.5 | 20.8 | 5.33 |
+| ff_rlow_clow_27C | i3 | 0.474 | 0.67 | 63.0 | 44.3 | 141 | 4.72 | 78.0 | 48 | 39.5 | 20.8 | 5.33 |
 | ff_rlow_clow_27C | i4 | 0.474 | 0.47 | 63.0 | 44.3 | 167 | 5.59 | 79.9 | 48 | 39.5 | 20.8 | 5.33 |
 
 The worst phase-margin slot is the one with the largest beta x CL (design review,
 finding 2): with the provisional sets beta is the same in every slot, so it is i2 and i3
-(CL 0.67 pF), and the benches confirm it (pm_i2 = pm_i3 < pm_i4 at each of the nine points of
-the schematic run below). p2 is at
-least 4.7 beta GBW in every slot, above the 2 beta GBW asked by finding 6. The predicted
+(CL 0.67 pF), and the benches confirm it (pm_i2 = pm_i3 < pm_i4 at each of the nine
+points of the schematic run below). p2 is at least 4.7 beta GBW in every slot, above the 2 beta GBW asked by finding 6. The predicted
 settling is the slew of the 1.0 V move (about 21 ns) plus ln(4096) tau (about 45 ns),
 so about 66 ns: already at the 63.1 ns window before any parasitic is added.
 
@@ -82,12 +83,12 @@ so about 66 ns: already at the 63.1 ns window before any parasitic is added.
 Three runs measured the same benches (benches/opamp_shared/, the short forms):
 
 - **hand**: the hand calculation above, 27 C only.
-- **schematic**: `python -m boma.bench.sweep` on cells/opamp_shared.spice at the nine
-  points (tt, ss with high R and C, ff with low R and C; -40, 27 and 85 C), run of
-  2026-12-23, 54 bench runs in 16 s on 8 cores.
+- **schematic**: `python -m boma.bench.sweep` (`make prelayout`) on cells/opamp_shared.spice
+  at the nine points (tt, ss with high R and C, ff with low R and C; -40, 27 and 85 C),
+  run of 2026-12-23, 54 bench runs in about 16 s on 8 cores.
 - **extracted**: `signoff run signoff/opamp_shared.toml` on the Magic layout with
-  extracted capacitances (parasitics = "c"), run of 2026-12-23 in 7 min on 8 cores, same
-  sizes and layout generator as this document's commit. Its verdict line:
+  extracted capacitances (parasitics = "c"), run of 2026-12-23 in 7.5 min on 8 cores, on
+  the sizes and layout generator of this document's commit. Its verdict line:
   `SIGNOFF OPEN opamp_shared (not signed off): 4 passed; open: spec, faults; not applicable: lef, rebuilt, goals`.
 
 Worst figure over the nine points (over the 40 mismatch samples at tt, 27 C, for the _mc
@@ -95,41 +96,43 @@ rows), with where it fell and how many points miss:
 
 | row | limit | hand (27 C) | schematic | extracted | extracted: points out |
 |---|---|---|---|---|---|
-| dc_gain | at least 62 dB | not predicted | 64.24 dB (ff 85 C) | 64.17 dB (ff 85 C) | 0 of 9 |
-| settle_i2 | at most 63.1 ns | about 66 ns | 66.38 ns (ss 85 C) | 73.15 ns (tt 85 C) | 4 of 9 |
-| settle_i3 | at most 63.1 ns | about 66 ns | 66.38 ns (ss 85 C) | 73.15 ns (tt 85 C) | 4 of 9 |
-| settle_i4 | at most 63.1 ns | about 66 ns | 67.52 ns (ss 85 C) | 68.91 ns (ff 85 C) | 3 of 9 |
-| pm_i2 | at least 55 deg | 78.0 deg (ff) | 65.91 deg (ff 85 C) | 60.12 deg (ff 85 C) | 0 of 9 |
-| pm_i3 | at least 55 deg | 78.0 deg (ff) | 65.91 deg (ff 85 C) | 60.12 deg (ff 85 C) | 0 of 9 |
-| pm_i4 | at least 55 deg | 79.9 deg (ff) | 69.54 deg (ff 85 C) | 63.94 deg (ff 85 C) | 0 of 9 |
-| swing | at least 1.2 Vpp | not predicted | 1.245 Vpp (ff 85 C) | 1.245 Vpp (ff 85 C) | 0 of 9 |
-| swing_mc | at least 1.2 Vpp | not predicted | not run | 1.314 Vpp (sample 11) | 0 of 40 |
-| cm_i2 | at most 10 mV | not predicted | 7.97 mV (ff 85 C) | 8.17 mV (ff 85 C) | 0 of 9 |
-| cm_i3 | at most 10 mV | not predicted | 8.23 mV (ff 85 C) | 9.42 mV (ff 85 C) | 0 of 9 |
-| cm_i4 | at most 10 mV | not predicted | 8.03 mV (ff 85 C) | 8.70 mV (ff 85 C) | 0 of 9 |
-| cm_i2_mc | at most 10 mV | not predicted | not run | 24.78 mV (sample 11) | 11 of 40 |
-| cm_i3_mc | at most 10 mV | not predicted | not run | 22.30 mV (sample 11) | 9 of 40 |
-| cm_i4_mc | at most 10 mV | not predicted | not run | 24.61 mV (sample 11) | 11 of 40 |
-| supply_current | at most 350 uA | 321 uA (ff 27 C) | 323.1 uA (ff 85 C) | 323.78 uA (ff 85 C) | 0 of 9 |
+| dc_gain | at least 62 dB | not predicted | 64.26 dB (ff 85 C) | 64.19 dB (ff 85 C) | 0 of 9 |
+| settle_i2 | at most 63.1 ns | about 66 ns | 66.43 ns (ss 85 C) | 68.58 ns (ss 85 C) | 5 of 9 |
+| settle_i3 | at most 63.1 ns | about 66 ns | 66.43 ns (ss 85 C) | 68.58 ns (ss 85 C) | 5 of 9 |
+| settle_i4 | at most 63.1 ns | about 66 ns | 67.61 ns (ss 85 C) | 71.48 ns (ss 85 C) | 2 of 9 |
+| pm_i2 | at least 55 deg | 78.0 deg (ff) | 65.92 deg (ff 85 C) | 60.06 deg (ff 85 C) | 0 of 9 |
+| pm_i3 | at least 55 deg | 78.0 deg (ff) | 65.92 deg (ff 85 C) | 60.06 deg (ff 85 C) | 0 of 9 |
+| pm_i4 | at least 55 deg | 79.9 deg (ff) | 69.55 deg (ff 85 C) | 63.88 deg (ff 85 C) | 0 of 9 |
+| swing | at least 1.2 Vpp | not predicted | 1.246 Vpp (ff 85 C) | 1.245 Vpp (ff 85 C) | 0 of 9 |
+| swing_mc | at least 1.2 Vpp | not predicted | not run | 1.323 Vpp (sample 35) | 0 of 40 |
+| cm_i2 | at most 10 mV | not predicted | 5.57 mV (ff 85 C) | 5.20 mV (ff 85 C) | 0 of 9 |
+| cm_i3 | at most 10 mV | not predicted | 4.79 mV (ff 85 C) | 5.70 mV (ff 85 C) | 0 of 9 |
+| cm_i4 | at most 10 mV | not predicted | 5.48 mV (ff 85 C) | 5.56 mV (ff 85 C) | 0 of 9 |
+| cm_i2_mc | at most 10 mV | not predicted | 9.77 mV (seeds 1 to 40) | 10.92 mV (sample 20) | 1 of 40 |
+| cm_i3_mc | at most 10 mV | not predicted | 9.88 mV (seeds 1 to 40) | 10.57 mV (sample 15) | 2 of 40 |
+| cm_i4_mc | at most 10 mV | not predicted | 9.79 mV (seeds 1 to 40) | 10.43 mV (sample 20) | 2 of 40 |
+| supply_current | at most 350 uA | 321 uA (ff 27 C) | 322.7 uA (ff 85 C) | 323.41 uA (ff 85 C) | 0 of 9 |
 | loop_sndr (stretch) | at least 90 dB | not predicted | not run | not measured: no loop bench yet | |
 
-Other extracted ranges from the same signoff run: dc_gain 64.17 to 76.66 dB, settle_i2
-56.5 to 73.1 ns, settle_i4 50.6 to 68.9 ns, pm_i2 60.1 to 73.8 deg, swing 1.245 to
-1.460 Vpp, supply current 314.6 to 323.8 uA.
+Other extracted ranges from the same signoff run: dc_gain 64.19 to 76.66 dB, settle_i2
+55.4 to 68.6 ns, settle_i4 52.5 to 71.5 ns, pm_i2 60.1 to 73.8 deg, swing 1.245 to
+1.462 Vpp, cm_i2 0.17 to 5.20 mV, supply current 314.5 to 323.4 uA. The schematic's
+mismatch column is the cm bench over the project's seeds 1 to 40 at tt 27 C, run of
+2026-12-23, not signoff's samples.
 
 The hand calculation is optimistic about the phase margin (79 against 72 deg for the
-schematic at tt 27 C in the same run's phases bench): its second pole is the output pole
-only, while the fold nodes, which carry the compensation current, add a third pole near
-the crossover. That is also why shrinking the second-stage pair does not lower the phase
-margin here (see the planted faults below).
+schematic at tt 27 C): its second pole is the output pole only, while the fold nodes,
+which carry the compensation current, add a third pole near the crossover. That is also
+why shrinking the second-stage pair does not lower the phase margin here (see the
+planted faults below).
 
 ## Operating point
 
 tests/test_oppoint.py runs one .op at each of the nine points and holds every transistor
 at Vds >= Vdsat + 50 mV (design review, finding 3). All 34 transistors pass at all nine
-points (a run of the same .op decks on 2026-12-23); the least margin is that of the folding
-sources m2a, m2b, 52.1 mV at ff 85 C, then 53.2 mV at ss 85 C, so this row has almost no
-room left.
+points (a run of the same .op decks on 2026-12-23); the least margin is that of the
+folding sources m2a, m2b, 52.2 mV at ff 85 C, then 53.2 mV at ss 85 C, so this row has
+almost no room left.
 
 ## Planted faults
 
@@ -137,18 +140,19 @@ From the same signoff run:
 
 | fault | patch | must fail | result |
 |---|---|---|---|
-| cmfb_open | the wire from the divider to the CMFB pair's gate cut in the layout | lvs | caught: 29 nets in the layout against 28 in the schematic, cms split from the mc1 gate |
-| small_second_pair_gain | m6a, m6b cut from 28 fingers to 4 | spec:dc_gain | caught: 46.19 dB at ss -40 C, 4 of 9 points out |
-| small_second_pair | the same patch | spec:pm_i2 | not caught: pm_i2 rises from 60.1 to 71.7 deg (worst, ff 85 C) |
+| cmfb_open | the two vias from the cms lane to the gate of mc1 left out of the layout | lvs | caught: 29 nets in the layout against 28 in the schematic, cms split from the mc1 gate |
+| small_second_pair_gain | m6a, m6b cut from 28 fingers to 4 | spec:dc_gain | caught: 45.92 dB at ss -40 C, 4 of 9 points out |
+| small_second_pair | the same patch | spec:pm_i2 | not caught: the worst pm_i2 rises from 60.06 to 71.71 deg (ff 85 C) |
 
 The second-stage pair's fault is a listed miss (signoff/pending,
-opamp_shared:faults:small_second_pair). A sweep on the schematic at tt, ss and ff (27 C,
-85 C, -40 C) with m6a, m6b at 28, 16, 12, 8, 6 and 4 fingers gave a phase margin that
-rises as the pair shrinks (pm_i2 at tt 27 C: 72.2, 75.2, 76.4, 77.8, 78.5 and 78.0 deg),
-while the gain falls (73.0 to 61.9 dB at tt 27 C, 53.1 dB at ss 85 C with 4 fingers). With
-the compensation capacitor on the fold node the pair's gate capacitance loads the first
-stage's output, not the compensation loop, so no size of this pair makes the pm rows fail.
-The design is not changed for the fault's sake.
+opamp_shared:faults:small_second_pair). A sweep on the schematic of the first drawn
+version (below) at tt, ss and ff with m6a, m6b at 28, 16, 12, 8, 6 and 4 fingers gave a
+phase margin that rises as the pair shrinks (pm_i2 at tt 27 C: 72.2, 75.2, 76.4, 77.8,
+78.5 and 78.0 deg), while the gain falls (73.0 to 61.9 dB at tt 27 C, 53.1 dB at ss 85 C
+with 4 fingers); the run of 2026-12-23. With the compensation capacitor on the fold node
+the pair's gate capacitance loads the first stage's output, not the compensation loop,
+so no size of this pair makes the pm rows fail. The design is not changed for the
+fault's sake.
 
 ## Second review, case 1: the move from the previous slot
 
@@ -156,49 +160,91 @@ The settle bench starts each slot with the op-amp holding the previous slot's ou
 (x_prev = +0.5 V differential) and the integrating capacitor holding this integrator's
 own state (x_held = -0.2 V), so the output moves about 1.0 V before the 0.3 V step
 settles. On the schematic the case holds: with x_prev equal to x_held (no move) the
-settling time is 40.4 ns at tt 27 C and 49.2 ns at ss 85 C; with the move it is 53.0 and
-66.4 ns (runs of 2026-12-23: the settle bench as committed, and the same bench with
-x_prev set to x_held in a copy of benches/opamp_shared/capsets.inc). The move costs
-12.6 ns at tt 27 C and 17.2 ns at ss 85 C, and turns a pass into a miss at ss 85 C.
+settling time of i2 is 40.4 ns at tt 27 C and 49.3 ns at ss 85 C; with the move it is
+53.0 and 66.4 ns (runs of 2026-12-23: the settle bench as committed, and the same bench
+with x_prev set to x_held in a copy of benches/opamp_shared/capsets.inc). The move costs
+12.6 ns at tt 27 C and 17.1 ns at ss 85 C, and turns a pass into a miss at ss 85 C.
 
 ## What is not met, and why
 
 **Settling (settle_i2, settle_i3, settle_i4).** The budget is tight by construction: the
 1.0 V move slews for about 21 ns at 48 V/us, and 12-bit linear settling at
-tau = 5.1 to 5.5 ns takes 42 to 46 ns more. The schematic already misses at ss 85 C. After
-extraction a second effect adds 5 to 15 ns: the step kicks the output common mode by about
-12 mV, the common-mode loop brings it back with a time constant of about 25 ns, and the
-layout's small asymmetries (outp carries 65 fF to ground against 46 fF on outn, and the
-fold node fp couples 5.5 fF to the high-impedance reference node cmr against 0.3 fF from
-fn) turn about 0.5 % of it into a differential error. That tail hovers at one band
-(73 uV) from 56 to 76 ns at tt 85 C, so the crossing comes late. Deleting from the extracted
-netlist only the small couplings (up to 5.5 fF each) of fn and fp to nodes other than the
-outputs, the rails, the cascode nodes and the bias lines brings tt 85 C from 73.1 to 58.2 ns.
+tau = 5.1 to 5.5 ns takes 42 to 46 ns more. The schematic already misses at ss 85 C
+(66.4 and 67.6 ns), and extraction moves that worst point to 68.6 and 71.5 ns.
 
 **Common mode over mismatch (cm_i2_mc, cm_i3_mc, cm_i4_mc).** The CMFB corrects a current
-imbalance at the first stage's output through its transconductance G_cm of about 75 uS
-only, so a mismatch of 1 uA among the fold source (30 uA), the pair's half (15 uA) and
-the sink (15 uA) leaves about 13 mV of output common-mode error. Offsets of the CMFB pair
-(about 7.7 mV sigma at the output), the m8/mc7 mirror (about 5.9 mV) and the PMOS mirrors
-(about 5 mV) add to about 10 mV sigma, and the worst of 40 samples is 24.8 mV.
+imbalance at the first stage's output through its transconductance only, so any
+mismatch among the fold sources, the input pair's halves and the sinks, and any offset in
+the CMFB itself, reaches the output common mode. Each transistor's gate was offset by
++1 mV in turn (a series source in a copy of the schematic) and the dcgain bench's output
+common mode read at tt 27 C; that sensitivity times the standard deviation of the
+device's threshold over 40 mismatch seeds of the operating-point deck gives its share
+(run of 2026-12-23 with a script kept outside the repository). The 40-seed DC spread of
+the same schematic is 5.19 mV (9.87 mV at worst), and the shares add to 5.41 mV:
 
-Tried on the schematic (python -m boma.bench.sweep on copies of the sizes file,
-2026-12-23), none of them committed:
+| device | sensitivity (V/V) | sigma of Vth (mV) | share (mV) |
+|---|---|---|---|
+| mpa (CMFB PMOS load) | -2.34 | 1.32 | 3.1 |
+| mc7 (CMFB diode) | -1.74 | 1.45 | 2.5 |
+| mc5 (CMFB tail) | -1.70 | 1.12 | 1.9 |
+| mc1 (CMFB pair) | -1.50 | 1.11 | 1.7 |
+| m5 (main tail) | 1.62 | 0.92 | 1.5 |
+| mc2 (CMFB pair) | 1.47 | 0.72 | 1.1 |
+| m2a, m2b (fold sources) | 1.16 | 0.78, 0.90 | 0.9, 1.0 |
+| m8a, m8b (fold sinks) | 0.89 | 1.04, 0.93 | 0.9, 0.8 |
+| all transistors, root sum of squares | | | 5.4 |
 
-| try | settle_i2 worst | cm_i2 worst | dc_gain worst | pm_i2 worst | why not taken |
-|---|---|---|---|---|---|
-| committed design | 66.4 ns | 7.97 mV | 64.24 dB | 65.9 deg | |
-| Cc 16 x 16 um | 57.6 ns | 7.93 mV | 64.24 dB | 61.4 deg | settles on the schematic with 5.5 ns to spare, too little for the 7 to 15 ns that extraction adds |
-| tail 35 uA, folds 35 uA, sinks 17.5 uA, second stage 90 uA, Cc 16 x 16 um | 50.3 ns | 11.67 mV | 62.68 dB | 57.0 deg | cm_i2 to cm_i4 fail at ff 85 C: a larger fold current raises the imbalance that the CMFB must absorb |
-| the same with tail and folds at 40 uA and the second stage at 80 uA | 50.7 ns | 15.72 mV | 61.07 dB | 57.9 deg | dc_gain and cm rows fail |
-| sense and reference dividers at 2/3 instead of 1/2 | 66.4 ns | 9.78 mV | 64.25 dB | | shifts the common mode by +2 to +7 mV: the two dividers' segments then carry different voltages |
-| CMFB mirror 4:1 instead of 2:1, CMFB tail 22.5 uA | 65.2 ns | 16.8 mV | 64.21 dB | | shifts the common mode by +9 to +11 mV: the narrower diode does not mirror 4:1 exactly |
-| decoupling capacitors from cmr to vdd and vcm (added to the extracted netlist, tt 85 C and ff 85 C only) | 65.2 ns (tt 85 C), 60.4 ns (ff 85 C) | 11.4 mV (ff 85 C, cm_i3) | | | helps at tt 85 C and hurts cm_i3 at ff 85 C |
+The next cut has to take the CMFB load mpa, the diode mc7 and the CMFB tail mc5 down:
+they are current sources whose error the CMFB pair's small transconductance turns into
+output voltage.
 
-The direction for the next cut is a CMFB with several times the transconductance at the
-same current, a replica reference divider so that both dividers' segments see the same
-voltages, a symmetric output routing, and then the larger first-stage current with
-Cc 16 x 16 um.
+## How this design was reached
+
+The first drawn version had a CMFB pair of 4 fingers, a reference divider of 5 segments
+from vcm and 5 from vdd (both dividers at 1/2), and no capacitors on cmr. Its signoff run
+of 2026-12-23 (same configuration) met the same 11 rows, with settle_i2 at 73.15 ns
+(tt 85 C, 4 of 9 out), settle_i4 at 68.91 ns (ff 85 C, 3 of 9 out), cm_i2 to cm_i4 at
+8.17, 9.42 and 8.70 mV (ff 85 C), and cm_i2_mc to cm_i4_mc at 24.78, 22.30 and 24.61 mV
+with 9 to 11 of 40 samples out. Two things were found in it:
+
+- The DC common-mode spread over mismatch was 11.2 mV (40 seeds). By the method above,
+  the CMFB pair gave 4.6 and 3.3 mV, mpa 4.9, mc7 3.9 and mc5 3.2 mV (shares add to
+  9.9 mV); the rest, about 5 mV by difference, came from the dividers, whose reference
+  side then had half the segments of the sense side and so other voltages across each
+  segment.
+- After extraction the step kicked the high-impedance reference node cmr (about 1 MOhm)
+  by up to 9 mV through small couplings (fp to cmr 5.5 fF against 0.3 fF from fn); the
+  output common mode followed it back with a time constant of about 25 ns, and a
+  fraction of that tail showed up as a differential error of about one band at
+  tt 85 C. Deleting from the extracted netlist only the small couplings (up to 5.5 fF
+  each) of fn and fp to nodes other than the outputs, the rails, the cascode nodes and
+  the bias lines brought tt 85 C from 73.1 to 58.2 ns (the settle bench through
+  boma.bench.run_bench on an edited copy of the extracted netlist).
+
+Tried on copies of the sizes file (python -m boma.bench.sweep for the nine points, the cm
+bench over the project's seeds 1 to 40 at tt 27 C, runs of 2026-12-23). Each row changes
+the first drawn version unless it says otherwise; the rows that start with "and" add to
+the row above:
+
+| try | settle_i2 worst | cm_i2 worst | cm over 40 seeds (worst, out) | dc_gain worst | pm_i2 worst | result |
+|---|---|---|---|---|---|---|
+| first drawn version | 66.4 ns | 7.97 mV | 30.0 mV, 19 of 40 | 64.24 dB | 65.9 deg | |
+| Cc 16 x 16 um | 57.6 ns | 7.93 mV | | 64.24 dB | 61.4 deg | not taken: 5.5 ns to spare on the schematic, too little for what extraction adds |
+| tail 35 uA, folds 35 uA, sinks 17.5 uA, second stage 90 uA, Cc 16 x 16 um | 50.3 ns | 11.67 mV | | 62.68 dB | 57.0 deg | not taken: cm_i2 to cm_i4 fail at ff 85 C, a larger fold current raises the imbalance the CMFB must absorb |
+| the same with tail and folds at 40 uA and the second stage at 80 uA | 50.7 ns | 15.72 mV | | 61.07 dB | 57.9 deg | not taken: dc_gain and cm rows fail |
+| fold sinks at 25 uA (folds 40 uA, CMFB loads 20 uA), second stage 90 uA, on top of the CMFB pair, replica and 2/3 dividers below | 64.4 ns | 11.79 mV | 19.1 mV, 8 of 40 | 60.54 dB | 66.5 deg | not taken: hardly faster; dc_gain and cm rows fail |
+| both dividers at 2/3, reference not a replica | 66.4 ns | 9.78 mV | | 64.25 dB | | not taken: shifts the common mode by +2 to +7 mV |
+| CMFB mirror 4:1 instead of 2:1, CMFB tail 22.5 uA | 65.2 ns | 16.8 mV | | 64.21 dB | | not taken: shifts the common mode by +9 to +11 mV |
+| CMFB pair of 16 fingers instead of 4 | 66.3 ns | 4.85 mV | 24.5 mV, 9 of 40 | 64.25 dB | 65.9 deg | kept |
+| and a replica reference (two 10-segment chains from vcm beside the sense divider's) | 66.3 ns | 4.88 mV | 15.6 mV, 5 of 40 | 64.25 dB | 65.9 deg | kept |
+| and both dividers at 2/3 | 66.3 ns | 5.41 mV | 13.3 mV, 4 of 40 | 64.26 dB | 65.9 deg | kept, but drawn alone it failed after extraction: settle_i2 99.4 ns at all nine points, cm_i2 to cm_i4 up to 14.2 mV, cm_i4_mc 24 of 40 out (signoff run on a copy of the project); cmr was kicked by 10 mV |
+| and capacitors from cmr to vcm and vdd in the divider's ratio | 66.4 ns | 5.57 mV | 9.9 mV, 0 of 40 | 64.26 dB | 65.9 deg | committed: the figures above |
+| CMFB diodes and sinks at L 4 um | 67.5 ns | 5.80 mV | 15.3 mV, 13 of 40 (i3) | 64.17 dB | 65.9 deg | not taken: the slower common-mode loop leaves i3 off at the end of its slot |
+
+The capacitors on cmr were first tried on the extracted netlists (added as devices to the
+netlist): on the first drawn version they helped at tt 85 C and hurt cm_i3 at ff 85 C; on
+the version with the replica reference at 2/3 they brought settle_i2 at tt 85 C from 95.7
+to 67.0 ns and every cm figure of five points below 7.2 mV, and so were drawn.
 
 ## Not built yet
 
