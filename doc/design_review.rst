@@ -86,9 +86,9 @@ First review
      - CI runs the short form of every bench; signoff runs them at the nine points and
        over 40 mismatch samples.
      - .ci/run on a clean clone held to 2 cores (taskset -c 0,1, so BOMA_JOBS=2 and
-       signoff two runs at a time), 2026-12-23, on the commit before the CMFB's last
-       change (same benches, checks and faults): 25 min in all, 24.4 min of it the spec
-       check. It is a run, not a test: nothing holds the time.
+       signoff two runs at a time), 2026-12-23, on the first commit with this design:
+       25.8 min in all, 24.3 min of it the spec check (an earlier commit's run took
+       25 min). It is a run, not a test: nothing holds the time.
    * - 10\. Tables, finger width and start-up mode
      - pfet_01v8_lvt gives 0.96 uA/um with 2 um fingers and 0.72 with 10 um, and hsa
        mode changes the result again
@@ -124,7 +124,7 @@ Second review
      - Slew and settling ignore the jump from the previous integrator's output to the next
      - not rated
      - The case held: on the schematic the move adds 12.6 ns at tt 27 C (40.4 to
-       53.0 ns) and 17.2 ns at ss 85 C (49.2 to 66.4 ns). The settle bench now starts each
+       53.0 ns) and 17.1 ns at ss 85 C (49.3 to 66.4 ns). The settle bench now starts each
        slot with the op-amp holding the previous slot's output (x_prev = +0.5 V) and Ci
        holding this integrator's output (x_held = -0.2 V), so the output moves 1.0 V.
      - tests/test_benches.py and settle_i2 to settle_i4 in ``signoff run``, not met yet
