@@ -31,7 +31,8 @@ First review
      - The first cut takes the worst slot by beta x CL in the hand calculation (Shared
        op-amp, first cut: "Hand calculation"). The phases bench measures every slot; with
        the provisional sets i2 and i3 are the worst at every point.
-     - pm_i2, pm_i3 and pm_i4 in ``signoff run`` (worst 60.1 deg after extraction). The
+     - pm_i2, pm_i3 and pm_i4 in ``signoff run`` (worst 60.1 deg after extraction, run of
+       2026-12-23). The
        sizer's picker test in both orders is not built yet (``boma:opamp:shared``)
    * - 3\. Headroom and gain at 1.2 V
      - No input pair works at a 0.6 V input common mode, and L = 0.35 um gives about
@@ -41,8 +42,8 @@ First review
        cascode first stage and lengths of 1 to 2 um in the gain path (Shared op-amp,
        first cut: "Circuit").
      - tests/test_oppoint.py (least margin 52.2 mV) and dc_gain in ``signoff run``
-       (worst 64.19 dB after extraction). The schematic is not yet gated on every row
-       (``boma:prelayout``), and the sizer's refusal of 0.6 V is not built yet
+       (worst 64.19 dB after extraction), both runs of 2026-12-23. The schematic is not
+       yet gated on every row (``boma:prelayout``), and the sizer's refusal of 0.6 V is not built yet
        (``boma:opamp:shared``).
    * - 4\. Second loop simulation
      - A state error of 1e-6 changes a bit within 90 to 450 samples, so bit-exact
@@ -123,10 +124,11 @@ Second review
    * - 1\. Slew from the previous output
      - Slew and settling ignore the jump from the previous integrator's output to the next
      - not rated
-     - The case held: on the schematic the move adds 12.6 ns at tt 27 C (40.4 to
-       53.0 ns) and 17.1 ns at ss 85 C (49.3 to 66.4 ns). The settle bench now starts each
-       slot with the op-amp holding the previous slot's output (x_prev = +0.5 V) and Ci
-       holding this integrator's output (x_held = -0.2 V), so the output moves 1.0 V.
+     - The case held (settle bench on the schematic, runs of 2026-12-23): the move adds
+       12.6 ns at tt 27 C (40.4 to 53.0 ns) and 17.1 ns at ss 85 C (49.3 to 66.4 ns). The
+       settle bench now starts each slot with the op-amp holding the previous slot's
+       output (x_prev = +0.5 V) and Ci holding this integrator's output (x_held = -0.2 V),
+       so the output moves 1.0 V.
      - tests/test_benches.py and settle_i2 to settle_i4 in ``signoff run``, not met yet
        (``opamp_shared:spec:settle_i2`` and the next two rows). Sizing from the loop's
        largest move is not built yet (``boma:loop:requirements``).

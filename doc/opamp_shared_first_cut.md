@@ -40,7 +40,8 @@ straight from vcm.
 Ports: inp inn outp outn vcm ibias vdd vss. vcm is 0.55 V in every bench, ibias 10 uA
 from the testbench, and the input common mode vcmi 0.9 V comes from the benches' own
 reference. The layout is 247.7 x 258.3 um (64 105 um², figure printed by the signoff run).
-LVS matches 101 devices: 34 transistors, 60 resistor segments and 7 capacitors.
+LVS in the same run matches 101 devices: 34 transistors, 60 resistor segments and 7
+capacitors.
 
 ## Hand calculation
 
@@ -169,7 +170,7 @@ with x_prev set to x_held in a copy of benches/opamp_shared/capsets.inc). The mo
 
 **Settling (settle_i2, settle_i3, settle_i4).** The budget is tight by construction: the
 1.0 V move slews for about 21 ns at 48 V/us, and 12-bit linear settling at
-tau = 5.1 to 5.5 ns takes 42 to 46 ns more. The schematic already misses at ss 85 C
+tau = 5.3 to 5.5 ns takes 44 to 46 ns more (both from the hand calculation above). The schematic already misses at ss 85 C
 (66.4 and 67.6 ns), and extraction moves that worst point to 68.6 and 71.5 ns.
 
 **Common mode over mismatch (cm_i2_mc, cm_i3_mc, cm_i4_mc).** The CMFB corrects a current
@@ -213,13 +214,14 @@ with 9 to 11 of 40 samples out. Two things were found in it:
   side then had half the segments of the sense side and so other voltages across each
   segment.
 - After extraction the step kicked the high-impedance reference node cmr (about 1 MOhm)
-  by up to 9 mV through small couplings (fp to cmr 5.5 fF against 0.3 fF from fn); the
-  output common mode followed it back with a time constant of about 25 ns, and a
-  fraction of that tail showed up as a differential error of about one band at
-  tt 85 C. Deleting from the extracted netlist only the small couplings (up to 5.5 fF
+  by up to 9 mV through small couplings (fp to cmr 5.5 fF against 0.3 fF from fn, read
+  from that run's extracted netlist); the output common mode followed it back with a
+  time constant of about 25 ns, and a fraction of that tail showed up as a differential
+  error of about one band at tt 85 C (waveforms of the settle bench on that extracted
+  netlist at tt 85 C, run of 2026-12-23). Deleting from the extracted netlist only the small couplings (up to 5.5 fF
   each) of fn and fp to nodes other than the outputs, the rails, the cascode nodes and
   the bias lines brought tt 85 C from 73.1 to 58.2 ns (the settle bench through
-  boma.bench.run_bench on an edited copy of the extracted netlist).
+  boma.bench.run_bench on an edited copy of the extracted netlist, run of 2026-12-23).
 
 Tried on copies of the sizes file (python -m boma.bench.sweep for the nine points, the cm
 bench over the project's seeds 1 to 40 at tt 27 C, runs of 2026-12-23). Each row changes
@@ -242,7 +244,7 @@ the row above:
 | CMFB diodes and sinks at L 4 um | 67.5 ns | 5.80 mV | 15.3 mV, 13 of 40 (i3) | 64.17 dB | 65.9 deg | not taken: the slower common-mode loop leaves i3 off at the end of its slot |
 
 The capacitors on cmr were first tried on the extracted netlists (added as devices to the
-netlist): on the first drawn version they helped at tt 85 C and hurt cm_i3 at ff 85 C; on
+netlist, settle and cm benches at five points, runs of 2026-12-23): on the first drawn version they helped at tt 85 C and hurt cm_i3 at ff 85 C; on
 the version with the replica reference at 2/3 they brought settle_i2 at tt 85 C from 95.7
 to 67.0 ns and every cm figure of five points below 7.2 mV, and so were drawn.
 
