@@ -7,21 +7,19 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 SIZES := cells/opamp_shared.sizes.toml
 
-.PHONY: install cells layout prelayout signoff pending test demo ci check-cells
+.PHONY: install cells schematic layout prelayout signoff pending test demo ci
 
 install:
 	$(BASE_PYTHON) -m venv .venv
 	.venv/bin/python -m pip install -e '.[test]'
 
 # SCHEMATIC AND LAYOUT
+# signoff works on the schematic built here, and its rebuilt check holds the committed one equal to it.
 cells:
-	$(PYTHON) -m boma.opamp.netlist $(SIZES) -o cells/opamp_shared.spice
+	$(PYTHON) -m boma.opamp.netlist $(SIZES) -o build/cells/opamp_shared.spice
 
-# The committed schematic must be exactly what the generator writes from the committed sizes.
-check-cells:
-	@git diff --exit-code -- cells/ || { echo "cells/ differs from what make cells writes; commit the regenerated files" >&2; exit 1; }
-	@untracked=$$(git ls-files --others --exclude-standard -- cells/); \
-	if [ -n "$$untracked" ]; then echo "not committed: $$untracked" >&2; exit 1; fi
+schematic:
+	$(PYTHON) -m boma.opamp.netlist $(SIZES) -o cells/opamp_shared.spice
 
 layout:
 	mkdir -p build/layout build/gds
@@ -52,7 +50,6 @@ demo:
 ci:
 	$(MAKE) test
 	$(MAKE) cells
-	$(MAKE) check-cells
 	$(MAKE) layout
 	$(MAKE) signoff
 	$(MAKE) pending

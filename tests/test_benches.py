@@ -1,5 +1,6 @@
 import math
 import re
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -35,33 +36,68 @@ def deck_params(path):
 
 
 CAPS = deck_params(BENCHES / "capsets.inc")
+UNEQUAL = deck_params(CASES / "capsets_unequal.inc")
 CM_STATES = deck_params(BENCHES / "cm.sp")
+VCM, VCMI = (deck_params(BENCHES / "bias.inc")[name] for name in ("vcm", "vcmi"))
 
 
-def cap(name, slot):
-    return CAPS[f"{name}_{slot}"]
+def cap(name, slot, sets=CAPS):
+    return sets[f"{name}_{slot}"]
 
 
-def beta(slot, cin):
-    ci = cap("ci", slot)
-    return ci / (ci + cap("cs", slot) + cap("cdac", slot) + cin)
+def beta(slot, cin, sets=CAPS):
+    ci = cap("ci", slot, sets)
+    return ci / (ci + cap("cs", slot, sets) + cap("cdac", slot, sets) + cin)
 
 
-def band(slot):
-    return abs(cap("dvo", slot)) / 4096
+def band(slot, sets=CAPS):
+    return abs(cap("dvo", slot, sets)) / 4096
+
+
+def with_sets(folder, bench, sets_file):
+    """A copy of a bench that reads its capacitor sets and slot states from sets_file."""
+    target = Path(folder) / f"{bench}_{Path(sets_file).stem}"
+    target.mkdir(exist_ok=True)
+    for name in (f"{bench}.sp", "bias.inc"):
+        shutil.copy(BENCHES / name, target / name)
+    shutil.copy(sets_file, target / "capsets.inc")
+    return target / f"{bench}.sp"
 
 
 # CLOSED FORMS
 
-def settled_value(a0, slot, cin, start):
+def settled_value(a0, slot, cin, start, sets=CAPS):
     """Charge conservation on the summing nodes with a finite gain, from the held output `start`."""
-    ci = cap("ci", slot)
-    return (cap("xheld", slot) - cap("dvo", slot) + cin / ci * start / a0) / (1 + 1 / (a0 * beta(slot, cin)))
+    ci = cap("ci", slot, sets)
+    return (cap("xheld", slot, sets) - cap("dvo", slot, sets) + cin / ci * start / a0) / (1 + 1 / (a0 * beta(slot, cin, sets)))
 
 
-def one_pole_settle_ns(a0, p1, slot, cin, start):
-    tau = 1 / (2 * math.pi * p1 * (1 + a0 * beta(slot, cin)))
-    return 1e9 * tau * math.log(abs(start - settled_value(a0, slot, cin, start)) / band(slot))
+def one_pole_settle_ns(a0, p1, slot, cin, start, sets=CAPS):
+    tau = 1 / (2 * math.pi * p1 * (1 + a0 * beta(slot, cin, sets)))
+    return 1e9 * tau * math.log(abs(start - settled_value(a0, slot, cin, start, sets)) / band(slot, sets))
+
+
+def ota_settling(gm, ro, co, cin, slot, sets, precharged=False):
+    """Output step, final value and settling time of an OTA whose outputs carry the slot's whole load.
+
+    The switches close onto the held charges, which share at once, and one pole then takes the output to
+    its final value. The next stage's capacitor starts empty, or at the previous output if precharged."""
+    ci, cs, cdac, cn = (cap(name, slot, sets) for name in ("ci", "cs", "cdac", "cnext"))
+    xprev, xheld, dvo = (cap(name, slot, sets) for name in ("xprev", "xheld", "dvo"))
+    a0, shunt = gm * ro, cin + ci + cs + cdac
+    vid0, kick = xprev / a0, ci * dvo / (2 * (cs + cdac))
+
+    def shared(sign):
+        held, previous = VCM + sign * xheld / 2, VCM + sign * xprev / 2
+        charges = [co * previous + cn * (previous if precharged else VCM) + ci * (held - VCMI),
+                   cin * (VCMI - sign * vid0 / 2) + ci * (VCMI - held) + (cs + cdac) * (VCMI + sign * kick)]
+        return np.linalg.solve([[co + cn + ci, -ci], [-ci, shunt]], charges)[0]
+
+    start = shared(1) - shared(-1)
+    final = a0 * (cin * vid0 + ci * xheld - ci * dvo) / (shunt + a0 * ci)
+    load = co + cn + ci * (1 - ci / shunt)
+    tau = load / (gm * ci / shunt + 1 / ro)
+    return start, final, 1e9 * tau * math.log(abs(start - final) / (abs(dvo) / 4096))
 
 
 def two_pole_error(a0, p1, p2, slot, cin, start, time):
@@ -162,6 +198,8 @@ SWING = {"swing_low": (0.95, 1.19 * math.sqrt(2) - 0.95, 5e-3), "swing_high": (1
 CM_MV = {"cm_low": 9.9e-3, "cm_high": -10.1e-3}
 CM_SLOPE = dict(cmoff=2e-3, cmslope=0.02)
 IDD_UA = {"idd_low": 339e-6, "idd_high": 341e-6}
+OTA = dict(gm=0.5e-3, ro=20e6, co=50e-15, cin=10e-15)
+CM_OFF = 0.2
 
 
 def cases(folder):
@@ -172,6 +210,10 @@ def cases(folder):
         runs.append((key, "settle", variant(folder, "opamp_poles", key, a1=A0, p1=p1, cin=CIN)))
     p1, p2 = ringing_poles(A0, "i2", CIN, **RING)
     runs.append(("settle_ring", "settle", variant(folder, "opamp_poles", "settle_ring", a1=A0, p1=p1, p2=p2, cin=CIN)))
+    unequal = with_sets(folder, "settle", CASES / "capsets_unequal.inc")
+    p1 = p1_for_settle(A0, "i2", CIN, SETTLE_NS["settle_fast"])
+    runs.append(("settle_unequal", unequal, variant(folder, "opamp_poles", "settle_unequal", a1=A0, p1=p1, cin=CIN)))
+    runs.append(("settle_loaded", unequal, variant(folder, "opamp_ota", "settle_loaded", **OTA)))
     for key, target in PM_DEG.items():
         p2 = p2_for_margin(A0, 1e4, "i2", CIN, target)
         runs.append((key, "phases", variant(folder, "opamp_poles", key, a1=A0, p1=1e4, p2=p2, cin=CIN)))
@@ -189,6 +231,8 @@ def cases(folder):
     runs.append(("cm_slope", "cm", variant(folder, "opamp_poles", "cm_slope", **CM_SLOPE)))
     for key, current in IDD_UA.items():
         runs.append((key, "idd", variant(folder, "opamp_poles", key, isup=current)))
+    for deck in ("dcgain", "idd"):
+        runs.append((f"{deck}_cm_off", deck, variant(folder, "opamp_poles", f"{deck}_cm_off", cmoff=CM_OFF)))
     return runs
 
 
@@ -196,7 +240,8 @@ def cases(folder):
 def results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
     runs = cases(folder)
-    tasks = [dict(deck=BENCHES / f"{deck}.sp", cell_netlist=netlist, corner=TT, folder=folder / key) for key, deck, netlist in runs]
+    tasks = [dict(deck=deck if isinstance(deck, Path) else BENCHES / f"{deck}.sp", cell_netlist=netlist, corner=TT, folder=folder / key)
+             for key, deck, netlist in runs]
     return {key: result for (key, _, _), result in zip(runs, run_benches(tasks, workers=WORKERS))}
 
 
@@ -253,6 +298,32 @@ def test_ringing_settling_takes_the_last_exit_from_the_band(results):
         assert expected - first_ns > 4e9 * half_period
 
         assert found[f"t_settle_ns_{slot}"] == pytest.approx(expected, abs=0.5)
+
+
+def test_each_slot_reads_its_own_step_and_states(results):
+    found = figures(results, "settle_unequal")
+    p1 = p1_for_settle(A0, "i2", CIN, SETTLE_NS["settle_fast"])
+    expected = {}
+    for slot in SLOTS:
+        start = found[f"vod_start_{slot}"]
+        assert start == pytest.approx(cap("xprev", slot, UNEQUAL), abs=1e-3)
+        assert found[f"vod_final_{slot}"] == pytest.approx(settled_value(A0, slot, CIN, start, UNEQUAL), abs=20e-6)
+        expected[slot] = one_pole_settle_ns(A0, p1, slot, CIN, start, UNEQUAL)
+        assert found[f"t_settle_ns_{slot}"] == pytest.approx(expected[slot], abs=0.3)
+    assert min(abs(expected[a] - expected[b]) for a, b in (("i2", "i3"), ("i3", "i4"), ("i2", "i4"))) > 1
+
+
+def test_each_slot_settles_its_own_load(results):
+    found = figures(results, "settle_loaded")
+    expected = {slot: ota_settling(slot=slot, sets=UNEQUAL, **OTA) for slot in SLOTS}
+    for slot, (_, final, settle_ns) in expected.items():
+        assert found[f"vod_final_{slot}"] == pytest.approx(final, abs=20e-6)
+        assert found[f"t_settle_ns_{slot}"] == pytest.approx(settle_ns, abs=0.3)
+
+    # a bench that parked the next stage's capacitor at the previous output would be told apart
+    precharged = {slot: ota_settling(slot=slot, sets=UNEQUAL, precharged=True, **OTA)[2] for slot in SLOTS}
+    assert max(abs(precharged[slot] - expected[slot][2]) for slot in SLOTS) > 1
+    assert min(abs(expected[a][2] - expected[b][2]) for a, b in (("i2", "i3"), ("i3", "i4"), ("i2", "i4"))) > 1
 
 
 # PHASE MARGIN
@@ -336,6 +407,14 @@ def test_supply_current_either_side_of_the_limit(results, key):
     idd_ua = figures(results, key)["idd_ua"]
     assert idd_ua == pytest.approx(1e6 * IDD_UA[key] + 10, abs=0.01)
     assert (idd_ua <= limit("idd.idd_ua", "max")) == (key == "idd_low")
+
+
+# DC SOLUTION
+
+@pytest.mark.parametrize("deck", ["dcgain", "idd"])
+def test_a_common_mode_off_target_is_no_dc_solution(results, deck):
+    with pytest.raises(SpiceError, match="no DC solution"):
+        figures(results, f"{deck}_cm_off")
 
 
 # BAD INPUT

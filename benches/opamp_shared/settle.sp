@@ -91,7 +91,7 @@ foreach nodeset 1 0
   * tight enough for a 73 uV band on a 1 V move, and gear because the trapezoidal rule can stall
   * on a time step too small at an ideal switch's edge
   option reltol=1e-6 method=gear
-  tran 10p $&tstop 0 50p
+  tran 10p $&tstop 0 100p
   let off = 0
   foreach k 2 3 4
     if abs(v(outp$k)[0]-v(outn$k)[0]-xprev_i$k) > 10m or abs((v(outp$k)[0]+v(outn$k)[0])/2-v(vcm)[0]) > 0.1

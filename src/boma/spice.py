@@ -44,7 +44,7 @@ def run(body, folder, name="run"):
     errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
     if errors:
         raise SpiceError(f"ngspice: {errors[0][:160]}; see {log}")
-    failed = [next(filter(None, match)) for match in FAILED.finditer(text)]
+    failed = [next(filter(None, match.groups())) for match in FAILED.finditer(text)]
     if failed:
         raise SpiceError(f"measure {failed[0]} failed; see {log}")
     return values(text)
