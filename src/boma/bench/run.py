@@ -1,4 +1,7 @@
+import os
 import re
+import subprocess
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -7,6 +10,7 @@ from ..spice import SpiceError
 
 CELL = "opamp_shared"
 PORTS = "inp inn outp outn vcm ibias vdd vss"
+CONFIG = Path("signoff/opamp_shared.toml")
 
 # figures of the locked specification, by deck
 FIGURES = {
@@ -84,17 +88,73 @@ def expand(text, folder, source, depth):
     return lines
 
 
-def run_bench(deck, cell_netlist, corner, seed=None, folder=None, figures=None):
-    """Run one bench deck on a cell netlist at a corner; return every printed figure, or raise SpiceError."""
+def run_bench(deck, cell_netlist, corner, seed=None, folder=None, figures=None, config=None):
+    """Run one bench deck on a cell netlist at a corner, then its post step if signoff has one; return every figure, or raise SpiceError."""
     deck = Path(deck)
     text = compose(deck, cell_netlist, corner, seed)
     folder = Path(folder) if folder else default_folder(deck, corner, seed)
+    command, root = post_command(deck, config)
     found = spice.run(text, folder, deck.stem)
+    log = folder / (deck.stem + ".log")
+    if command:
+        log = folder / "post.log"
+        found.update(run_post(command, root, folder, corner, seed, log))
     wanted = FIGURES.get(deck.stem, ()) if figures is None else figures
     missing = [name for name in wanted if name not in found]
     if missing or not found:
-        raise SpiceError(f"{deck.stem} printed no {' '.join(missing) or 'figure'}; see {folder / (deck.stem + '.log')}")
+        raise SpiceError(f"{deck.stem} printed no {' '.join(missing) or 'figure'}; see {log}")
     return found
+
+
+def find_config(deck):
+    """The signoff configuration of the project that holds the deck, else of the project that holds this package."""
+    for folder in [*Path(deck).resolve().parents, *Path(__file__).resolve().parents]:
+        if (folder / CONFIG).is_file():
+            return folder / CONFIG
+    raise SpiceError(f"no {CONFIG} above {deck} or {Path(__file__).parent}")
+
+
+def post_command(deck, config=None):
+    """The post command of the signoff bench entry whose deck this is, and the project root where it runs.
+
+    Paths in the configuration are taken from the folder above its own (signoff/), where signoff runs.
+    """
+    config = Path(config) if config else find_config(deck)
+    try:
+        entries = tomllib.loads(config.read_text()).get("bench", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the bench entries of {config}: {error}") from error
+    root = config.resolve().parent.parent
+    target = Path(deck).resolve()
+    commands = {entry.get("post") for entry in entries if isinstance(entry, dict) and "deck" in entry and (root / entry["deck"]).resolve() == target}
+    if len(commands) > 1:
+        raise SpiceError(f"{config}: the benches of {deck} have different post steps")
+    command = commands.pop() if commands else None
+    if command is not None and (not isinstance(command, str) or not command.strip()):
+        raise SpiceError(f"{config}: the post step of {deck} is not a command")
+    return command, root
+
+
+def run_post(command, root, folder, corner, seed, log):
+    """Run a post step as signoff does: bash in the project root, told the run folder and the corner; return its figures."""
+    told = {"DIR": Path(folder).resolve(), "CORNER": corner.name, "PROCESS": corner.process, "VDD": f"{corner.vdd:g}",
+            "TEMP": f"{corner.temp:g}", "RES": corner.res, "CAP": corner.cap, "SEED": "" if seed is None else seed}
+    env = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1", **{f"SIGNOFF_{name}": str(value) for name, value in told.items()})
+    try:
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=root, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError as error:
+        raise SpiceError(f"bash is not on PATH ({error})") from error
+    Path(log).write_text(done.stdout)
+    errors = [line.strip() for line in done.stdout.split("\n") if spice.ERROR.search(line)]
+    if done.returncode != 0:
+        raise SpiceError(f"post step exited {done.returncode}{': ' + errors[0][:160] if errors else ''}; see {log}")
+    if errors:
+        raise SpiceError(f"post step: {errors[0][:160]}; see {log}")
+    try:
+        return spice.values(done.stdout)
+    except SpiceError as error:
+        raise SpiceError(f"post step: {error}; see {log}") from error
 
 
 def run_benches(tasks, workers=None):

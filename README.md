@@ -55,16 +55,18 @@ make test
 | target | what it does |
 |---|---|
 | install | creates .venv and installs the package with its test extra |
-| cells | writes cells/opamp_shared.spice from its sizes file |
+| cells | writes build/cells/opamp_shared.spice from its sizes file, the schematic that signoff uses |
+| schematic | writes the committed cells/opamp_shared.spice from the same sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
 | prelayout | runs every bench on the schematic at the nine corner and temperature points and prints the worst figure of each row |
 | signoff | runs `signoff run signoff/opamp_shared.toml` |
 | pending | prints signoff/pending |
 | test | runs pytest on tests/ |
 | demo | cells, layout and signoff |
-| ci | test, cells, a check that cells/ matches the commit, layout, signoff and pending |
+| ci | test, cells, layout, signoff and pending |
 
-The committed schematic must be exactly what `make cells` writes, so edit the sizes file
-and regenerate, never the schematic. CI runs .ci/run, which installs the project in a
+The committed schematic must be exactly what `make cells` builds, so edit the sizes file
+and run `make schematic`, never edit the schematic. signoff's rebuilt check compares the
+two files on every run. CI runs .ci/run, which installs the project in a
 fresh virtual environment and then follows the ci target. It fails when signoff ends in
 FAIL or ERROR.
