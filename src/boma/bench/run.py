@@ -12,7 +12,7 @@ CELL = "opamp_shared"
 PORTS = "inp inn outp outn vcm ibias vdd vss"
 CONFIG = Path("signoff/opamp_shared.toml")
 
-# figures of the locked specification, by deck
+# figures of the specification and of the project's own rows, by deck
 FIGURES = {
     "dcgain": ("gain_db",),
     "settle": ("t_settle_ns_i2", "t_settle_ns_i3", "t_settle_ns_i4"),
@@ -20,6 +20,7 @@ FIGURES = {
     "swing": ("vpp_diff",),
     "cm": ("cm_err_mv_i2", "cm_err_mv_i3", "cm_err_mv_i4"),
     "idd": ("idd_ua",),
+    "startup": ("t_out_us", "t_idd_us"),
 }
 
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.I)
