@@ -41,7 +41,7 @@ def test_enlarged_pair_misses_the_margin_by_several_degrees(tmp_path):
     assert margin < limit("pm_i2", "min") - 5
 
 
-@pytest.mark.xfail(reason="listed miss: the shrunk pair raises the margin, because the pole at the fold nodes sets it")
+@pytest.mark.xfail(reason="listed miss: the second pole follows the pair's gm over its gate capacitance, which a smaller pair raises")
 def test_shrunk_pair_misses_the_margin(tmp_path):
     margin = pm_i2(tmp_path, patched_schematic(tmp_path, "small_second_pair.patch"))
     assert margin < limit("pm_i2", "min")

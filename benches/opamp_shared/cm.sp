@@ -11,6 +11,12 @@ opamp_shared cm: output common mode at the end of each slot in rotating operatio
 .csparam tstop={tstop}
 .csparam thold={t0-1.5n}
 .csparam x0_i4={x0_i4}
+.csparam tclose_i2={t0+3*ts+0*tslot+1n}
+.csparam tclose_i3={t0+3*ts+1*tslot+1n}
+.csparam tclose_i4={t0+3*ts+2*tslot+1n}
+.csparam topen_i2={t0+3*ts+0*tslot+1n-tedge}
+.csparam topen_i3={t0+3*ts+1*tslot+1n-tedge}
+.csparam topen_i4={t0+3*ts+2*tslot+1n-tedge}
 .csparam tend_i2={t0+3*ts+1*tslot-1n-tedge}
 .csparam tend_i3={t0+3*ts+2*tslot-1n-tedge}
 .csparam tend_i4={t0+3*ts+3*tslot-1n-tedge}
@@ -81,9 +87,11 @@ xnet4 inp inn outp outn vcmi vcm pre phi4 samp4 rotate cs={cs_i4} cdac={cdac_i4}
 foreach nodeset 0 1
   alterparam nodeset_on=$nodeset
   reset
-  * gear, because the trapezoidal rule can stall on a time step too small at an ideal switch's edge
+  * gear, because the trapezoidal rule can stall on a time step too small at an ideal switch's
+  * edge. The step limit is 1 ns, because the error control already takes fine steps at every
+  * edge, and a limit of 100 ps nearly tripled the run on the extracted netlist.
   option reltol=1e-5 method=gear
-  tran 10p $&tstop 0 100p
+  tran 10p $&tstop 0 1n
   let vocm = (v(outp)+v(outn))/2-v(vcm)
   let vod = v(outp)-v(outn)
   if abs(vod[0]-x0_i4) < 10m and abs(vocm[0]) < 0.1
@@ -95,20 +103,78 @@ meas tran vod_hold find vod at=$&thold
 if abs(vod_hold-x0_i4) > 10m
   echo "error: the run does not start from integrator 4's state"
 else
+  * RECOVERY
+  * The jump is the largest |vocm| while the switch is closed, and the recovery runs from the
+  * switch closing until |vocm| stays within 10 mV to the end of the slot. A slot that ends
+  * outside 10 mV prints a recovery of 1000 ns, far past any slot, so that its row fails while
+  * the other figures of the run still print.
+  let avocm = abs(vocm)
+
+  * INTEGRATOR 2
   meas tran vod_end_i2 find vod at=$&tend_i2
   meas tran vocm_end_i2 find vocm at=$&tend_i2
   let cm_err_mv_i2 = 1000*abs(vocm_end_i2)
   print cm_err_mv_i2
+  meas tran vod_start_i2 find vod at=$&topen_i2
+  meas tran vocm_start_i2 find vocm at=$&topen_i2
+  meas tran cm_jump_i2 max avocm from=$&tclose_i2 to=$&tend_i2
+  let cm_jump_mv_i2 = 1000*cm_jump_i2
+  if cm_jump_i2 <= 10m
+    let t_cm_ns_i2 = 0
+  else
+    if abs(vocm_end_i2) >= 10m
+      echo "integrator 2 ends its slot with the common mode outside 10 mV"
+      let t_cm_ns_i2 = 1000
+    else
+      meas tran t_back_i2 when avocm=10m cross=last from=$&tclose_i2 to=$&tend_i2
+      let t_cm_ns_i2 = 1e9*(t_back_i2-tclose_i2)
+    end
+  end
+  print cm_jump_mv_i2 t_cm_ns_i2
 
+  * INTEGRATOR 3
   meas tran vod_end_i3 find vod at=$&tend_i3
   meas tran vocm_end_i3 find vocm at=$&tend_i3
   let cm_err_mv_i3 = 1000*abs(vocm_end_i3)
   print cm_err_mv_i3
+  meas tran vod_start_i3 find vod at=$&topen_i3
+  meas tran vocm_start_i3 find vocm at=$&topen_i3
+  meas tran cm_jump_i3 max avocm from=$&tclose_i3 to=$&tend_i3
+  let cm_jump_mv_i3 = 1000*cm_jump_i3
+  if cm_jump_i3 <= 10m
+    let t_cm_ns_i3 = 0
+  else
+    if abs(vocm_end_i3) >= 10m
+      echo "integrator 3 ends its slot with the common mode outside 10 mV"
+      let t_cm_ns_i3 = 1000
+    else
+      meas tran t_back_i3 when avocm=10m cross=last from=$&tclose_i3 to=$&tend_i3
+      let t_cm_ns_i3 = 1e9*(t_back_i3-tclose_i3)
+    end
+  end
+  print cm_jump_mv_i3 t_cm_ns_i3
 
+  * INTEGRATOR 4
   meas tran vod_end_i4 find vod at=$&tend_i4
   meas tran vocm_end_i4 find vocm at=$&tend_i4
   let cm_err_mv_i4 = 1000*abs(vocm_end_i4)
   print cm_err_mv_i4
+  meas tran vod_start_i4 find vod at=$&topen_i4
+  meas tran vocm_start_i4 find vocm at=$&topen_i4
+  meas tran cm_jump_i4 max avocm from=$&tclose_i4 to=$&tend_i4
+  let cm_jump_mv_i4 = 1000*cm_jump_i4
+  if cm_jump_i4 <= 10m
+    let t_cm_ns_i4 = 0
+  else
+    if abs(vocm_end_i4) >= 10m
+      echo "integrator 4 ends its slot with the common mode outside 10 mV"
+      let t_cm_ns_i4 = 1000
+    else
+      meas tran t_back_i4 when avocm=10m cross=last from=$&tclose_i4 to=$&tend_i4
+      let t_cm_ns_i4 = 1e9*(t_back_i4-tclose_i4)
+    end
+  end
+  print cm_jump_mv_i4 t_cm_ns_i4
 end
 .endc
 .end

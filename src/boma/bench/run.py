@@ -18,7 +18,8 @@ FIGURES = {
     "settle": ("t_settle_ns_i2", "t_settle_ns_i3", "t_settle_ns_i4"),
     "phases": ("pm_deg_i2", "pm_deg_i3", "pm_deg_i4"),
     "swing": ("vpp_diff",),
-    "cm": ("cm_err_mv_i2", "cm_err_mv_i3", "cm_err_mv_i4"),
+    "cm": ("cm_err_mv_i2", "cm_err_mv_i3", "cm_err_mv_i4", "t_cm_ns_i2", "t_cm_ns_i3", "t_cm_ns_i4"),
+    "cmloop": ("pm_cm_deg_i2", "pm_cm_deg_i3", "pm_cm_deg_i4"),
     "idd": ("idd_ua",),
     "startup": ("t_out_us", "t_idd_us"),
 }
