@@ -3,8 +3,8 @@ Design review
 
 The first landing contains the hand-sized shared op-amp (opamp_shared), its schematic
 generator, its testbenches, its Magic layout generator and its signoff configuration.
-The tables below hold every finding of the design review of the first plan and the three
-cases of a second review. Each row gives the fix we took and the test or run that covers
+The tables below hold every finding of the design review of the first plan, the three
+cases of a second review and the four findings of the review of the changed plan. Each row gives the fix we took and the test or run that covers
 it. Where that part is not built yet, the row names its key in signoff/pending.
 
 First review
@@ -147,3 +147,57 @@ Second review
        and the second loop simulation runs for s = 3 and 4. Nothing was simulated: the
        loop model does not exist.
      - Not built yet (``boma:loop:coefficients``, ``boma:check:loop_second_sim``)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken or reason for none
+     - Covered by
+   * - 13\. Slot start state
+     - A bench that precharges the whole load to the previous output kicks the input by
+       150 mV where the circuit, whose next-stage capacitor starts empty, kicks 239 mV
+     - high
+     - The settle bench builds each slot from separate capacitors: Ci at the integrator's
+       held state, Cs and Cdac at their sampled charges and the next stage's capacitor empty
+       (parked at vcm). Ranking the loop's samples by their input kick and sizing the slew
+       rate from the largest one wait for the loop plan.
+     - tests/test_benches.py: an OTA macro-model whose whole load sits on its output, with
+       capacitor sets and states that differ in every slot, settles as the closed form with
+       an empty next-stage capacitor predicts, and a precharged one would differ by more than
+       1 ns. The plan's triples are not built yet (``boma:loop:requirements``,
+       ``boma:opamp:shared``)
+   * - 14\. Sizing the planted phase-margin faults
+     - The enlarged second-stage pair at 84 fingers still meets 55 deg (55.4 deg at ff 85 C)
+     - high
+     - The enlarged pair is planted at 168 fingers, six times the design's 28, which gives
+       RUN_LARGE_SCHEMATIC on the schematic. The shrunk pair stays in as a listed miss, because
+       the phase margin is set at the fold nodes and the smaller pair unloads them.
+     - tests/test_faults.py runs each patched schematic once; the large_second_pair fault in
+       ``signoff run`` (RUN_LARGE_EXTRACTED). The shrunk pair's miss is
+       ``opamp_shared:faults:small_second_pair``
+   * - 15\. CI budget after the changes
+     - The changes push the pooled work to about 94 CPU-minutes, 52 min of CI on 2 cores
+       before R and C extraction
+     - high
+     - The swing bench reads its edges in a post script, the settle bench's time step is
+       limited to 100 ps instead of 50 ps, and the cm bench RUN_CM_FIX. The new common-mode
+       loop and start-up benches are short.
+     - The benchmark in "Shared op-amp, first cut" ("Bench time"): .ci/run on a clean clone
+       held to 2 cores with every fault entry present, RUN_CI_AFTER. The R and C slowdown is
+       not measured yet (``boma:pex:rc``)
+   * - 16\. Passive corners
+     - A run that loaded the kit's ss section alone would have nominal MIM capacitors, 11 %
+       off in GBW against signoff's ss
+     - medium
+     - Every run composes its corner as signoff does, with the resistor and capacitor files
+       of the passive corner swapped into the transistor corner's section.
+     - tests/test_kit.py: the header at ss holds only the high resistor and capacitor files
+       and at ff only the low ones, and a MIM capacitor measures 1.129 times its typical
+       value at ss

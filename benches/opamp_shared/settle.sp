@@ -4,8 +4,9 @@ opamp_shared settle: one integrating slot per capacitor set, from the previous s
 .include bias.inc
 
 * TIMING
-* The run goes four slots past the step so that its own final value can be read at the end.
-.param tstart=4n tslot={195.3125n/3} tstop={tstart+4*tslot} tfinal={tstop-0.2n}
+* The run goes three slots past the step so that its own final value can be read at the end.
+* A fourth slot moves the settling time by less than 0.02 ns.
+.param tstart=4n tslot={195.3125n/3} tstop={tstart+3*tslot} tfinal={tstop-0.2n}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
 .csparam tfinal={tfinal}
@@ -89,7 +90,8 @@ foreach nodeset 1 0
   alterparam nodeset_on=$nodeset
   reset
   * tight enough for a 73 uV band on a 1 V move, and gear because the trapezoidal rule can stall
-  * on a time step too small at an ideal switch's edge
+  * on a time step too small at an ideal switch's edge. The band crossing is interpolated
+  * between time points, and a 100 ps limit keeps it within 0.05 ns of a 25 ps one.
   option reltol=1e-6 method=gear
   tran 10p $&tstop 0 100p
   let off = 0
