@@ -177,20 +177,20 @@ Review of the changed plan
      - The enlarged second-stage pair at 84 fingers still meets 55 deg (55.4 deg at ff 85 C)
      - high
      - The enlarged pair is planted at 168 fingers, six times the design's 28, which gives
-       RUN_LARGE_SCHEMATIC on the schematic. The shrunk pair stays in as a listed miss, because
+       48.7 deg at ff 85 C on the schematic (the phases bench, run of 2026-12-23). The shrunk pair stays in as a listed miss, because
        the phase margin is set at the fold nodes and the smaller pair unloads them.
      - tests/test_faults.py runs each patched schematic once; the large_second_pair fault in
-       ``signoff run`` (RUN_LARGE_EXTRACTED). The shrunk pair's miss is
+       ``signoff run`` (caught: 41.06 deg at ff 27 C after extraction, 9 of 9 points out, in the 2-core CI run of 2026-12-23). The shrunk pair's miss is
        ``opamp_shared:faults:small_second_pair``
    * - 15\. CI budget after the changes
      - The changes push the pooled work to about 94 CPU-minutes, 52 min of CI on 2 cores
        before R and C extraction
      - high
      - The swing bench reads its edges in a post script, the settle bench's time step is
-       limited to 100 ps instead of 50 ps, and the cm bench RUN_CM_FIX. The new common-mode
+       limited to 100 ps instead of 50 ps, and the cm bench takes a time-step limit of 1 ns instead of 100 ps. The new common-mode
        loop and start-up benches are short.
      - The benchmark in "Shared op-amp, first cut" ("Bench time"): .ci/run on a clean clone
-       held to 2 cores with every fault entry present, RUN_CI_AFTER. The R and C slowdown is
+       held to 2 cores with every fault entry present, 17 min against 33 min before, the spec check 745 s against 1868 s (runs of 2026-12-23). The R and C slowdown is
        not measured yet (``boma:pex:rc``)
    * - 16\. Passive corners
      - A run that loaded the kit's ss section alone would have nominal MIM capacitors, 11 %

@@ -19,9 +19,14 @@ and the design review's findings with the test or run covering each are in "Desi
 (doc/). We have:
 
 - its sizes in cells/opamp_shared.sizes.toml and the generator that writes the schematic
-  cells/opamp_shared.spice from them (`boma-sizer netlist`),
+  cells/opamp_shared.spice from them (`make schematic`; signoff's rebuilt check holds it
+  equal to the one that `make cells` builds),
 - ngspice testbenches for the binding rows in benches/opamp_shared/, each a plain deck
-  that also runs directly in ngspice, with tests on analytic macro-models in tests/cases/,
+  that also runs directly in ngspice (the swing bench reads its edges in a post script,
+  swing_edges.py, which signoff runs after the deck), with tests on analytic macro-models
+  in tests/cases/,
+- benches and rows of the project's own for the common-mode loop (its phase margin and
+  its recovery after the jump at the start of a slot) and for start-up from a supply ramp,
 - a layout generator that writes Magic Tcl and, through Magic, the GDS (`boma-sizer layout`),
 - the signoff configuration signoff/opamp_shared.toml with its planted faults in tests/faults/.
 

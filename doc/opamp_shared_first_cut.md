@@ -88,9 +88,11 @@ Three runs measured the same benches (benches/opamp_shared/, the short forms):
   at the nine points (tt, ss with high R and C, ff with low R and C; -40, 27 and 85 C),
   run of 2026-12-23, 54 bench runs in about 16 s on 8 cores.
 - **extracted**: `signoff run signoff/opamp_shared.toml` on the Magic layout with
-  extracted capacitances (parasitics = "c"), run of 2026-12-23 in 7.5 min on 8 cores, on
-  the sizes and layout generator of this document's commit. Its verdict line:
-  `SIGNOFF OPEN opamp_shared (not signed off): 4 passed; open: spec, faults; not applicable: lef, rebuilt, goals`.
+  extracted capacitances (parasitics = "c"), inside the 2-core CI run of "Bench time"
+  (after), run of 2026-12-23. Its verdict line:
+  `SIGNOFF OPEN opamp_shared (not signed off): 5 passed; open: spec, faults; not applicable: lef, goals`.
+  The schematic column was run with the benches as they were before "Bench time"; the
+  changed benches agree with them within the tolerances given there.
 
 Worst figure over the nine points (over the 40 mismatch samples at tt, 27 C, for the _mc
 rows), with where it fell and how many points miss:
@@ -98,34 +100,35 @@ rows), with where it fell and how many points miss:
 | row | limit | hand (27 C) | schematic | extracted | extracted: points out |
 |---|---|---|---|---|---|
 | dc_gain | at least 62 dB | not predicted | 64.26 dB (ff 85 C) | 64.19 dB (ff 85 C) | 0 of 9 |
-| settle_i2 | at most 63.1 ns | about 66 ns | 66.43 ns (ss 85 C) | 68.58 ns (ss 85 C) | 5 of 9 |
-| settle_i3 | at most 63.1 ns | about 66 ns | 66.43 ns (ss 85 C) | 68.58 ns (ss 85 C) | 5 of 9 |
-| settle_i4 | at most 63.1 ns | about 66 ns | 67.61 ns (ss 85 C) | 71.48 ns (ss 85 C) | 2 of 9 |
+| settle_i2 | at most 63.1 ns | about 66 ns | 66.43 ns (ss 85 C) | 68.59 ns (ss 85 C) | 5 of 9 |
+| settle_i3 | at most 63.1 ns | about 66 ns | 66.43 ns (ss 85 C) | 68.59 ns (ss 85 C) | 5 of 9 |
+| settle_i4 | at most 63.1 ns | about 66 ns | 67.61 ns (ss 85 C) | 71.50 ns (ss 85 C) | 2 of 9 |
 | pm_i2 | at least 55 deg | 78.0 deg (ff) | 65.92 deg (ff 85 C) | 60.06 deg (ff 85 C) | 0 of 9 |
 | pm_i3 | at least 55 deg | 78.0 deg (ff) | 65.92 deg (ff 85 C) | 60.06 deg (ff 85 C) | 0 of 9 |
 | pm_i4 | at least 55 deg | 79.9 deg (ff) | 69.55 deg (ff 85 C) | 63.88 deg (ff 85 C) | 0 of 9 |
 | swing | at least 1.2 Vpp | not predicted | 1.246 Vpp (ff 85 C) | 1.245 Vpp (ff 85 C) | 0 of 9 |
-| swing_mc | at least 1.2 Vpp | not predicted | not run | 1.323 Vpp (sample 35) | 0 of 40 |
+| swing_mc | at least 1.2 Vpp | not predicted | not run | 1.325 Vpp (sample 35) | 0 of 40 |
 | cm_i2 | at most 10 mV | not predicted | 5.57 mV (ff 85 C) | 5.20 mV (ff 85 C) | 0 of 9 |
 | cm_i3 | at most 10 mV | not predicted | 4.79 mV (ff 85 C) | 5.70 mV (ff 85 C) | 0 of 9 |
 | cm_i4 | at most 10 mV | not predicted | 5.48 mV (ff 85 C) | 5.56 mV (ff 85 C) | 0 of 9 |
 | cm_i2_mc | at most 10 mV | not predicted | 9.77 mV (seeds 1 to 40) | 10.92 mV (sample 20) | 1 of 40 |
 | cm_i3_mc | at most 10 mV | not predicted | 9.88 mV (seeds 1 to 40) | 10.57 mV (sample 15) | 2 of 40 |
-| cm_i4_mc | at most 10 mV | not predicted | 9.79 mV (seeds 1 to 40) | 10.43 mV (sample 20) | 2 of 40 |
+| cm_i4_mc | at most 10 mV | not predicted | 9.79 mV (seeds 1 to 40) | 10.44 mV (sample 20) | 2 of 40 |
 | supply_current | at most 350 uA | 321 uA (ff 27 C) | 322.7 uA (ff 85 C) | 323.41 uA (ff 85 C) | 0 of 9 |
 | loop_sndr (stretch) | at least 90 dB | not predicted | not run | not measured: no loop bench yet | |
 
 Other extracted ranges from the same signoff run: dc_gain 64.19 to 76.66 dB, settle_i2
 55.4 to 68.6 ns, settle_i4 52.5 to 71.5 ns, pm_i2 60.1 to 73.8 deg, swing 1.245 to
-1.462 Vpp, cm_i2 0.17 to 5.20 mV, supply current 314.5 to 323.4 uA. The schematic's
+1.463 Vpp, cm_i2 0.17 to 5.20 mV, supply current 314.5 to 323.4 uA. The schematic's
 mismatch column is the cm bench over the project's seeds 1 to 40 at tt 27 C, run of
 2026-12-23, not signoff's samples.
 
 The hand calculation is optimistic about the phase margin (79 against 72 deg for the
 schematic at tt 27 C): its second pole is the output pole only, while the fold nodes,
-which carry the compensation current, add a third pole near the crossover. That is also
-why shrinking the second-stage pair does not lower the phase margin here (see the
-planted faults below).
+which carry the compensation current, add a third pole near the crossover. The first
+stage's output is loaded almost only by the gate of the second-stage pair, so the pole
+there follows that pair's gm over its gate capacitance, and the planted faults below move
+it in both directions.
 
 ## Operating point
 
@@ -137,23 +140,89 @@ almost no room left.
 
 ## Planted faults
 
-From the same signoff run:
+From the signoff run inside the 2-core CI run of "Bench time" below (after):
 
 | fault | patch | must fail | result |
 |---|---|---|---|
 | cmfb_open | the two vias from the cms lane to the gate of mc1 left out of the layout | lvs | caught: 29 nets in the layout against 28 in the schematic, cms split from the mc1 gate |
+| large_second_pair | m6a, m6b widened from 28 fingers to 168 | spec:pm_i2 | caught: 41.06 deg at ff 27 C, 9 of 9 points out (53.39 deg at best) |
 | small_second_pair_gain | m6a, m6b cut from 28 fingers to 4 | spec:dc_gain | caught: 45.92 dB at ss -40 C, 4 of 9 points out |
 | small_second_pair | the same patch | spec:pm_i2 | not caught: the worst pm_i2 rises from 60.06 to 71.71 deg (ff 85 C) |
 
-The second-stage pair's fault is a listed miss (signoff/pending,
-opamp_shared:faults:small_second_pair). A sweep on the schematic of the first drawn
-version (below) at tt, ss and ff with m6a, m6b at 28, 16, 12, 8, 6 and 4 fingers gave a
-phase margin that rises as the pair shrinks (pm_i2 at tt 27 C: 72.2, 75.2, 76.4, 77.8,
-78.5 and 78.0 deg), while the gain falls (73.0 to 61.9 dB at tt 27 C, 53.1 dB at ss 85 C
-with 4 fingers); the run of 2026-12-23. With the compensation capacitor on the fold node
-the pair's gate capacitance loads the first stage's output, not the compensation loop,
-so no size of this pair makes the pm rows fail. The design is not changed for the
-fault's sake.
+The gate capacitance of m6a, m6b is almost the whole load of the first stage's output,
+so a larger pair lowers the pole there and a smaller one raises it. A sweep on the
+schematic at ff 85 C (the phases bench through boma.bench.run_bench, run of 2026-12-23)
+gave pm_i2 of 55.4, 52.6, 50.4, 48.7 and 46.3 deg for 84, 112, 140, 168 and 224 fingers,
+against 65.9 deg for the design's 28. The enlarged pair is planted at 168 fingers, six
+times the design, so that the row misses by several degrees after extraction.
+tests/test_faults.py runs each patched schematic once.
+
+A sweep on the schematic of the first drawn version (below) at tt, ss and ff with m6a,
+m6b at 28, 16, 12, 8, 6 and 4 fingers gave a phase margin that rises as the pair shrinks
+(pm_i2 at tt 27 C: 72.2, 75.2, 76.4, 77.8, 78.5 and 78.0 deg), while the gain falls (73.0
+to 61.9 dB at tt 27 C, 53.1 dB at ss 85 C with 4 fingers); the run of 2026-12-23. So no
+shrink of this pair makes the pm rows fail, and the small_second_pair fault stays a
+listed miss (signoff/pending, opamp_shared:faults:small_second_pair). The design is not
+changed for the fault's sake.
+
+## Common-mode loop
+
+The cm bench runs the three slots in rotation for four periods. Besides the error at the
+end of each slot, it reads in the fourth period the jump of the output common mode after
+the switch closes and the recovery time, from the switch closing until the common mode
+stays within 10 mV of vcm. A slot that ends outside 10 mV reports 1000 ns. The cmloop
+bench measures the common-mode loop gain of each slot's network in AC. The sense divider
+sits inside the cell, so the loop is read at the CMFB diode node cmn from two runs: vcm
+drives the CMFB pair for the forward part, and equal currents into both outputs give the
+return part. The ratio v(cms)/(v(cmr) - v(cms)) was tried first and read 15 deg too much
+margin on the schematic, because the pair's tail and gate capacitance carry vcm to cms
+directly.
+
+The method was checked at the nine points against a copy of the schematic cut at the
+gates of m8a, m8b with Middlebrook's double injection: the bench is within 0.11 deg of it
+(63.75 against 63.77 deg for i2 at tt 27 C), and 0.14 to 0.85 deg below a cut at the mc1
+gate. On the extracted netlist it reads 1.8 to 2.2 deg below the cut at m8, so the row
+errs on the safe side there (runs of 2026-12-23 through boma.bench.run_bench).
+
+These are rows of the project's own configuration, at the nine points:
+
+| row | limit | schematic | extracted |
+|---|---|---|---|
+| pm_cm_i2, pm_cm_i3 | at least 45 deg | 56.35 deg (ff 85 C) | 52.85 deg (ff 85 C) |
+| pm_cm_i4 | at least 45 deg | 57.94 deg (ff 85 C) | 54.14 deg (ff 85 C) |
+| cm_recovery_i2 | at most 40 ns | 10.49 ns (ff 85 C) | 13.08 ns (ff 85 C) |
+| cm_recovery_i3 | at most 40 ns | 27.40 ns (ss 85 C) | 18.75 ns (ff 85 C) |
+| cm_recovery_i4 | at most 40 ns | 7.00 ns (ff 85 C) | 9.58 ns (ff 85 C) |
+
+The schematic column is the run of 2026-12-23 through boma.bench.run_bench, and the
+extracted column is the signoff run of "Bench time" (after). The crossover lies between
+10 and 19 MHz. The jump is largest in slot i3 (101.6 mV on the schematic at ss -40 C,
+73.5 mV at tt 27 C, and 32 to 35 mV after extraction at the four points run there). The 40 ns limit is 63 % of the 63.1 ns that a switch is closed,
+which leaves the rest of the slot for the error to fall from 10 mV to the end-of-slot
+reading.
+
+## Start-up
+
+The startup bench ramps vdd, iref, vcm and vcmi together from zero in 1 us, with every
+node at 0 V and no nodeset (a transient with uic). The references ramp with the supply,
+because on the chip they are derived from it. Ideal sources close integrator 2's
+feedback factor around vcmi and each output carries that slot's load. The supply current
+is judged against a separate operating point at full supply, solved from the intended
+outputs, because the run's own end value would accept a second stable state. The 1 %
+band is below the smallest branch from vdd (about 5 uA), so a bias branch left off fails.
+
+| row | limit | schematic | extracted |
+|---|---|---|---|
+| startup_outputs (both outputs within 10 mV of vcm) | at most 5 us | 1.50 us (ss -40 C) | 1.71 us (ss -40 C) |
+| startup_supply (supply current within 1 %) | at most 5 us | 1.07 us (ss 85 C) | 1.10 us (ss 85 C) |
+
+The columns are from the same runs as above. Every point ends with no differential
+output and the supply current at its operating point, so no second stable state was
+found. The tail to 10 mV is the RC of the reference divider (about 1 us). The 5 us limit
+is about three times the slowest start, so a start that hangs on a slower path fails.
+The bench was not run over mismatch samples. The end error reaches 5.98 mV at ff 85 C
+after extraction, and a sample with the common-mode spread of cm_i2_mc could end outside
+10 mV.
 
 ## Second review, case 1: the move from the previous slot
 
@@ -247,6 +316,58 @@ The capacitors on cmr were first tried on the extracted netlists (added as devic
 netlist, settle and cm benches at five points, runs of 2026-12-23): on the first drawn version they helped at tt 85 C and hurt cm_i3 at ff 85 C; on
 the version with the replica reference at 2/3 they brought settle_i2 at tt 85 C from 95.7
 to 67.0 ns and every cm figure of five points below 7.2 mV, and so were drawn.
+
+## Bench time
+
+We measured the benches as a benchmark, not as a timed test: .ci/run on a clean clone held
+to 2 cores (`git clone`, then `taskset -c 0,1 env CI=true bash .ci/run`, so BOMA_JOBS=2
+and signoff runs two simulations at a time), with every fault entry present. The serial
+seconds of a bench are the sum over its runs of the time from signoff writing run.sp to
+ngspice finishing run.log, read from build/signoff/opamp_shared after the run with
+
+```
+python3 -c "import pathlib, collections; s = collections.Counter(); n = collections.Counter()
+for log in pathlib.Path('build/signoff/opamp_shared').glob('**/run.log'):
+    deck = log.parent / 'run.sp'
+    if deck.exists(): key = '/'.join(log.parent.parent.relative_to('build/signoff/opamp_shared').parts); s[key] += log.stat().st_mtime - deck.stat().st_mtime; n[key] += 1
+print(*(f'{k} {n[k]} runs {s[k]:.0f} s' for k in sorted(s)), sep='\n')"
+```
+
+Before is commit 8b2668c, after is the commit that added this section, both run on
+2026-12-23 on this machine while other work used its remaining six cores, so repeated
+runs differ by about 5 %. The review's CI run, on another day, gave cm 1291 s, swing
+1136 s, settle 440 s and phases 101 s.
+
+| bench | runs | before (s) | after (s) | change to the bench |
+|---|---|---|---|---|
+| cm | 49 | 1606 | 502 | time-step limit 1 ns instead of 100 ps |
+| swing | 49 | 1219 | 292 | edges read by a post script, 500 points a ramp instead of 1000 |
+| settle | 9 | 701 | 327 | time-step limit 100 ps instead of 50 ps, final value three slots after the step instead of four |
+| phases | 9 | 151 | 123 | none |
+| cmloop | 9 | | 141 | new |
+| startup | 9 | | 43 | new |
+| dcgain, idd | 18 | 35 | 35 | none |
+| faults (phases, dcgain) | 27 in the after run | 207 | 749 | new fault large_second_pair (508 s, its layout is larger) |
+| spec check (wall) | | 1868 | 745 | |
+| faults check (wall) | | 101 | 275 | |
+| .ci/run (wall) | | 33 min | 17 min | |
+
+A first run of the after state, with the settle bench still at four slots, took 721 s for
+the spec check (settle 341 s) and 16 min in all. The spec check is at the 12 min aim, not
+under it with room: without the two new benches it would take about 11 min. The changed
+benches give the same figures within these tolerances, against the old decks on the
+schematic at the nine points and on the extracted netlist (runs of 2026-12-23 through
+boma.bench.run_bench):
+
+| bench | figure | largest difference | tolerance |
+|---|---|---|---|
+| swing | vpp_diff | 0.76 mV on the schematic, 1.79 mV extracted (ss 85 C) | 2 mV |
+| cm | cm_err_mv_iK | 0.007 mV on the schematic, 0.008 mV extracted | 0.1 mV |
+| settle | t_settle_ns_iK | 0.06 ns on the schematic, 0.08 ns extracted (ff -40 C, i4) | 0.1 ns |
+
+The swing figure itself carries about 1.5 mV of numerical noise, because near the edge
+the gain falls only about 0.2 % of its peak per mV. A run with 2000 points a ramp and
+reltol 1e-6 lies 1.1 to 1.2 mV from the old deck at the extracted points.
 
 ## Not built yet
 
