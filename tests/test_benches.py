@@ -10,6 +10,7 @@ import pytest
 from boma import kit
 from boma.bench import compose, run_bench, run_benches
 from boma.spice import SpiceError
+from casework import variant, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/opamp_shared"
@@ -176,16 +177,6 @@ def ringing_poles(a0, slot, cin, zeta, fn):
 
 # MACRO MODELS
 
-def variant(folder, case, name, **values):
-    text = (CASES / f"{case}.spice").read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"^\.param {key}=.*$", f".param {key}={value!r}", text, flags=re.M)
-        assert count == 1, f"{case} has no parameter {key}"
-    path = Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    return path
-
-
 A0 = 1e4
 CIN = 10e-15
 SETTLE_NS = {"settle_fast": 62.6, "settle_slow": 63.6}
@@ -243,12 +234,6 @@ def results(tmp_path_factory):
     tasks = [dict(deck=deck if isinstance(deck, Path) else BENCHES / f"{deck}.sp", cell_netlist=netlist, corner=TT, folder=folder / key)
              for key, deck, netlist in runs]
     return {key: result for (key, _, _), result in zip(runs, run_benches(tasks, workers=WORKERS))}
-
-
-def figures(results, key):
-    if isinstance(results[key], Exception):
-        raise results[key]
-    return results[key]
 
 
 # DC GAIN

@@ -9,6 +9,7 @@ import pytest
 from boma import kit
 from boma.bench import run_bench, run_benches
 from boma.spice import SpiceError
+from casework import variant, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/opamp_shared"
@@ -110,16 +111,6 @@ def kcm_for_recovery(target_ns, tau):
 
 # MACRO MODELS
 
-def variant(folder, case, name, **values):
-    text = (CASES / f"{case}.spice").read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"^\.param {key}=.*$", f".param {key}={value!r}", text, flags=re.M)
-        assert count == 1, f"{case} has no parameter {key}"
-    path = Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    return path
-
-
 ACM, PC1 = 1.5e3, 1e4
 PM_CM = {"cm_pm_low": 44.0, "cm_pm_high": 46.0}
 LOADED = dict(acm=ACM, pc1=PC1, pc2=1e9, r2=30e3)
@@ -162,12 +153,6 @@ def results(tmp_path_factory):
     tasks = [dict(deck=BENCHES / f"{deck}.sp", cell_netlist=netlist, corner=TT, folder=folder / key, figures=())
              for key, deck, netlist in runs]
     return {key: result for (key, _, _), result in zip(runs, run_benches(tasks, workers=WORKERS))}
-
-
-def figures(results, key):
-    if isinstance(results[key], Exception):
-        raise results[key]
-    return results[key]
 
 
 # COMMON-MODE LOOP

@@ -8,6 +8,7 @@ import pytest
 from boma import kit
 from boma.bench import run_bench, run_benches
 from boma.spice import SpiceError
+from casework import variant
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/opamp_shared/startup.sp"
@@ -82,16 +83,6 @@ def tau_for_final(scale, final):
 
 
 # MACRO MODELS
-
-def variant(folder, case, name, **values):
-    text = (CASES / f"{case}.spice").read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"^\.param {key}=.*$", f".param {key}={value!r}", text, flags=re.M)
-        assert count == 1, f"{case} has no parameter {key}"
-    path = Path(folder) / f"{name}.spice"
-    path.write_text(text)
-    return path
-
 
 FAST = 0.3e-6
 TAU_OUT = {"fast": tau_for(output_us, LIMIT_US - 0.1), "slow": tau_for(output_us, LIMIT_US + 0.1)}
