@@ -4,6 +4,16 @@ from pathlib import Path
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def deck_params(path):
+    """The numeric .param values of a deck or include file, in SI units."""
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.startswith(".param"):
+            for name, number, scale in re.findall(r"(\w+)=(-?[\d.]+(?:e-?\d+)?)(p|f|m|u|n)?(?=\s|$)", line):
+                found[name] = float(number) * {"p": 1e-12, "f": 1e-15, "m": 1e-3, "u": 1e-6, "n": 1e-9, "": 1}[scale]
+    return found
+
+
 def variant(folder, case, name, **values):
     """A copy of the macro-model tests/cases/CASE.spice with some of its .param lines set."""
     text = (CASES / f"{case}.spice").read_text()

@@ -10,7 +10,7 @@ import pytest
 from boma import kit
 from boma.bench import compose, run_bench, run_benches
 from boma.spice import SpiceError
-from casework import variant, figures
+from casework import deck_params, figures, variant
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/opamp_shared"
@@ -25,15 +25,6 @@ WORKERS = 3
 def limit(figure, bound):
     rows = tomllib.loads((ROOT / "signoff/opamp_shared.limits.toml").read_text())["spec"]
     return next(row[bound] for row in rows if row["figure"] == figure)
-
-
-def deck_params(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        if line.startswith(".param"):
-            for name, number, scale in re.findall(r"(\w+)=(-?[\d.]+(?:e-?\d+)?)(p|f|m|u|n)?(?=\s|$)", line):
-                found[name] = float(number) * {"p": 1e-12, "f": 1e-15, "m": 1e-3, "u": 1e-6, "n": 1e-9, "": 1}[scale]
-    return found
 
 
 CAPS = deck_params(BENCHES / "capsets.inc")

@@ -1,5 +1,4 @@
 import math
-import re
 import tomllib
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import pytest
 from boma import kit
 from boma.bench import run_bench, run_benches
 from boma.spice import SpiceError
-from casework import variant, figures
+from casework import deck_params, figures, variant
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/opamp_shared"
@@ -26,15 +25,6 @@ BAND = 10e-3
 
 
 # DECK PARAMETERS
-
-def deck_params(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        if line.startswith(".param"):
-            for name, number, scale in re.findall(r"(\w+)=(-?[\d.]+(?:e-?\d+)?)(p|f|m|u|n)?(?=\s|$)", line):
-                found[name] = float(number) * {"p": 1e-12, "f": 1e-15, "m": 1e-3, "u": 1e-6, "n": 1e-9, "": 1}[scale]
-    return found
-
 
 CAPS = deck_params(BENCHES / "capsets.inc")
 STATES = deck_params(BENCHES / "cm.sp")
