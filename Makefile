@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 SIZES := cells/opamp_shared.sizes.toml
 
-.PHONY: install cells schematic layout prelayout signoff pending test demo ci
+.PHONY: install cells schematic layout plan loopdeck secondsim plots prelayout signoff pending test demo ci
 
 install:
 	$(BASE_PYTHON) -m venv .venv
@@ -24,6 +24,19 @@ schematic:
 layout:
 	mkdir -p build/layout build/gds
 	$(PYTHON) -m boma.layout.opamp_shared --sizes $(SIZES) --tcl build/layout/opamp_shared.tcl --gds build/gds/opamp_shared.gds
+
+# LOOP PLAN
+plan:
+	$(PYTHON) -m boma.cli loop --order 4 --osr 128 --bw 20e3 --shared-from 2 -o plans/audio4.json
+
+loopdeck:
+	$(PYTHON) -m boma.loop.deck plans/audio4.json -o benches/loop/audio4.sp
+
+secondsim:
+	$(PYTHON) -m boma.cli loop --second-sim plans/audio4.json
+
+plots:
+	$(PYTHON) doc/figures/loop_audio4.py plans/audio4.json
 
 # every bench on the schematic at the nine corner and temperature points, worst figure per row
 prelayout:

@@ -24,7 +24,10 @@ First review
      - high
      - Stage 4 is sampled at the falling edge of phi1r and regenerates in phi1c of the next
        period, and the coefficients are synthesised for those delays.
-     - Not built yet (``boma:loop:timing``, ``boma:check:loop_second_sim``, ``quantizer:*``)
+     - tests/test_loop.py (the sample edge ends stage 4's slot, the bit reaches stage 2 one
+       period later) and the second loop simulation with a clocked comparator
+       (tests/test_second_sim.py, runs of 2026-12-23 in "Loop plan of the audio modulator").
+       The quantizer itself is not built yet (``quantizer:*``).
    * - 2\. Phase-margin slot
      - Sizing for 55 deg at the largest CL (i2) leaves i3 at 51.8 deg
      - high
@@ -49,8 +52,11 @@ First review
      - A state error of 1e-6 changes a bit within 90 to 450 samples, so bit-exact
        comparison fails correct code
      - high
-     - Replay ngspice's bits into the numpy loop filter and compare the states within 2 %.
-     - Not built yet (``boma:check:loop_second_sim``, ``boma:fault:loop_delay``)
+     - Replay ngspice's bits into the numpy loop filter and compare the states within 2 %,
+       both over the whole record and one period at a time from ngspice's states.
+     - tests/test_second_sim.py for s = 2, 3, 4 (worst 0.56 % of full scale over 300
+       periods, run of 2026-12-23) and the planted fault tests/faults/loop_delay.patch,
+       which it catches at the first sample.
    * - 5\. Settling window and reference
      - The row allowed 65.1 ns while a switch is closed for 63.1 ns, and an ideal
        reference fails a 62 dB design
@@ -80,7 +86,8 @@ First review
      - medium
      - Provisional sets with a 0.25 pF DAC capacitor in every slot, and ``loop`` refuses a
        pole at \|z\| >= 1.
-     - Refusal test not built yet (``boma:loop:coefficients``)
+     - tests/test_loop.py refuses the set without DAC capacitors into stages 3 and 4 at 16
+       choices of the other two coefficients.
    * - 9\. CI budget
      - 330 runs with 15 s transients take about 74 min on 2 cores
      - high
@@ -101,13 +108,17 @@ First review
      - ``--shared-from 3`` got Ts/3 instead of Ts/2, so GBW came out 1.5 times too high
      - medium
      - The slot is Ts/max(2, L-s+1), and stages 1 to s-1 have their own op-amps.
-     - Not built yet (``boma:loop:timing``)
+     - tests/test_loop.py and tests/test_cli.py (slot, own stages and plan for s = 2, 3, 4
+       at L = 4 and s = 2 at L = 2 and 3).
    * - 12\. Spectrum window
      - Without a window an ideal loop measures 101.2 dB at -6 dBFS instead of 126.1 dB
      - high
      - Coherent sampling, a 7-term Blackman-Harris window, the main-lobe bins as the
        signal, and the slope taken at -6 dBFS.
-     - Not built yet (``boma:check:sqnr_slope``)
+     - tests/test_loop_checks.py: the rectangular window reads 54.2 dB and numpy's
+       symmetric Hann 111.3 dB against 131.9 dB (run of 2026-12-23). The periodic Hann
+       reads 131.0 dB, a listed miss of the window test; the OSR 128 value misses the NTF
+       integral by 8.1 dB (``boma:check:sqnr_slope``).
 
 Second review
 -------------
@@ -144,9 +155,11 @@ Second review
      - not rated
      - Recorded for the loop: slot order, bit timing and difference equations are defined
        for every accepted ``--shared-from``, the coefficients are synthesised from them,
-       and the second loop simulation runs for s = 3 and 4. Nothing was simulated: the
-       loop model does not exist.
-     - Not built yet (``boma:loop:coefficients``, ``boma:check:loop_second_sim``)
+       and the second loop simulation runs for s = 3 and 4. The own stages take each
+       other's results one period late, the shared ones hand over within the period.
+     - tests/test_loop.py (realised NTF for s = 2, 3, 4 at L = 4) and
+       tests/test_second_sim.py (s = 3: 0.42 %, s = 4: 0.44 % of full scale over 300
+       periods, runs of 2026-12-23).
 
 Review of the changed plan
 --------------------------

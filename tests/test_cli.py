@@ -73,3 +73,48 @@ def test_layout_is_imported_lazily():
     result = _run("-c", "import sys, boma.cli; print(any(name.startswith('boma.layout') for name in sys.modules))")
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "False"
+
+
+# LOOP
+
+@pytest.mark.parametrize("order, shared_from, slot_ns", [
+    (4, 2, 65.104), (4, 3, 97.656), (4, 4, 97.656), (2, 2, 97.656), (3, 2, 97.656)])
+def test_loop_writes_a_plan_with_the_slot_of_its_sharing(tmp_path, order, shared_from, slot_ns):
+    output = tmp_path / "plan.json"
+    done = _run("-m", "boma.cli", "loop", "--order", str(order), "--shared-from", str(shared_from), "-o", str(output))
+    assert done.returncode == 0, done.stderr
+    import json
+    data = json.loads(output.read_text())
+    assert data["clock"]["slot_ns"] == pytest.approx(slot_ns, abs=1e-3)
+    assert data["clock"]["own_op_amp_stages"] == list(range(1, shared_from))
+    assert data["generated_by"].startswith("boma-sizer loop --order")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--order", "1"], "order"), (["--shared-from", "1"], "--shared-from"), (["--shared-from", "5"], "--shared-from"),
+    (["--order", "3", "--shared-from", "4"], "--shared-from"), (["--osr", "100000"], "no usable in-band bins"),
+    (["--bw", "10"], "no usable in-band bins"), (["--hinf", "0.5"], "out-of-band gain")])
+def test_loop_bad_input_fails_without_touching_the_output(tmp_path, arguments, message, capsys):
+    output = tmp_path / "plan.json"
+    output.write_text("earlier plan\n")
+    assert cli.main(["loop", *arguments, "-o", str(output)]) == 2
+    assert message in capsys.readouterr().err
+    assert output.read_text() == "earlier plan\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["plan.json"]
+
+
+@pytest.mark.parametrize("text", [None, "{", '{"order": 4, "osr": 128}'])
+def test_second_sim_of_a_missing_or_garbled_plan_fails(tmp_path, text, capsys):
+    path = tmp_path / "plan.json"
+    if text is not None:
+        path.write_text(text)
+    assert cli.main(["loop", "--second-sim", str(path), "--folder", str(tmp_path / "run")]) == 2
+    assert "error: plan file" in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_loop_order_that_is_not_a_number_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["loop", "--order", "four"])
+    assert stop.value.code == 2
+    assert "invalid int value" in capsys.readouterr().err

@@ -1,6 +1,7 @@
 import argparse
 import importlib
 import sys
+from pathlib import Path
 
 from . import __version__
 
@@ -9,7 +10,6 @@ SIZES = "cells/opamp_shared.sizes.toml"
 # command: (help, pending row)
 PENDING = {
     "lut": ("gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt", "boma:lut"),
-    "loop": ("loop plan with NTF, coefficients, capacitors and slot requirements", "boma:loop:coefficients"),
     "opamp": ("op-amp sizing from a loop plan", "boma:opamp:shared"),
     "verify": ("predicted against simulated figures over corners and mismatch", "boma:verify"),
 }
@@ -29,6 +29,18 @@ def _parser():
     layout.add_argument("--sizes", default=SIZES)
     layout.add_argument("--tcl", default="build/layout/opamp_shared.tcl")
     layout.add_argument("--gds", default="build/gds/opamp_shared.gds")
+
+    loop = commands.add_parser("loop", help="loop plan: NTF, coefficients, capacitor ratios, scaled swings and slot timing")
+    loop.add_argument("--order", type=int, default=4)
+    loop.add_argument("--osr", type=int, default=128)
+    loop.add_argument("--bw", type=float, default=20e3, help="band edge in Hz")
+    loop.add_argument("--shared-from", type=int, default=2, help="first stage on the shared op-amp")
+    loop.add_argument("--hinf", type=float, default=1.5, help="out-of-band gain of the NTF")
+    loop.add_argument("-o", "--output", help="plan file to write")
+    loop.add_argument("--second-sim", metavar="PLAN",
+                      help="run a plan's ideal switched-capacitor network in ngspice and compare it with the numpy loop")
+    loop.add_argument("--periods", type=int, default=300)
+    loop.add_argument("--folder", help="run folder of the second simulation")
 
     for name, (summary, _) in PENDING.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
@@ -55,6 +67,67 @@ def _layout(arguments):
     return generator.main(["--sizes", arguments.sizes, "--tcl", arguments.tcl, "--gds", arguments.gds]) or 0
 
 
+def _loop(arguments):
+    from .loop import LoopError, load, plan, write
+    from .loop.deck import second_simulation
+    from .spice import SpiceError
+
+    try:
+        if arguments.second_sim:
+            data, timing, coefficients = load(arguments.second_sim)
+            folder = arguments.folder or f"build/runs/loop_second_sim/{Path(arguments.second_sim).stem}"
+            if arguments.periods < 3:
+                raise LoopError(f"--periods must be at least 3, got {arguments.periods}")
+            result = second_simulation(data, timing, coefficients, folder, arguments.periods, arguments.second_sim)
+            print(_second_sim_report(result))
+            return 0 if second_sim_passes(result) else 1
+        result = plan(order=arguments.order, osr=arguments.osr, bw=arguments.bw,
+                      shared_from=arguments.shared_from, hinf=arguments.hinf)
+    except (LoopError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    if arguments.output:
+        command = "boma-sizer loop " + " ".join(sys.argv[2:]) if arguments.command_line is None else arguments.command_line
+        write(result, arguments.output, command)
+    print(_plan_report(result))
+    return 0
+
+
+SECOND_SIM_TOLERANCE = 0.02  # of the swing target, at every sample
+
+
+def second_sim_passes(result):
+    fractions = [result.get("step_worst_fraction"), result.get("replay_worst_fraction")]
+    return all(isinstance(x, float) and 0 <= x <= SECOND_SIM_TOLERANCE for x in fractions)
+
+
+def _plan_report(data):
+    clock, sweep, ntf = data["clock"], data["sweep"], data["ntf"]
+    lines = [f"order {data['order']}, OSR {data['osr']}, fs {clock['fs_hz'] / 1e6:g} MHz, "
+             f"shared op-amp for stages {clock['shared_stages']} with a {clock['slot_ns']:.3f} ns slot, "
+             f"own op-amps for stages {clock['own_op_amp_stages']}",
+             f"NTF poles radius {ntf['largest_pole_radius']:.4f}, out-of-band gain {ntf['out_of_band_gain']:.3f}",
+             "stage  Cs/Ci     Cdac/Ci   Cres/Ci   swing_v"]
+    for stage in data["stages"]:
+        resonator = "-" if stage["cres_over_ci"] is None else f"{stage['cres_over_ci']:.3e}"
+        lines.append(f"{stage['stage']:>5}  {stage['cs_over_ci']:.4f}    {stage['cdac_over_ci']:.4f}    "
+                     f"{resonator:<9} {stage['swing_v']:.3f}")
+    lines.append(f"peak SQNR {sweep['peak_sqnr_db']:.1f} dB at {sweep['peak_at_dbfs']} dBFS "
+                 f"(-6 dBFS: {sweep['sqnr_db_at_minus6dbfs']:.1f} dB), stable up to {sweep['max_stable_dbfs']} dBFS")
+    return "\n".join(lines)
+
+
+def _second_sim_report(result):
+    step = ", ".join(f"{x * 1e3:.2e}" for x in result["step_worst_v"])
+    replay = ", ".join(f"{x * 1e3:.3f}" for x in result["replay_worst_v"])
+    return (f"{result['periods']} periods, full scale {result['full_scale_v']:g} V\n"
+            f"one period from ngspice's states, worst per stage (mV): {step}; "
+            f"{100 * result['step_worst_fraction']:.2e} % of full scale (limit {100 * SECOND_SIM_TOLERANCE:g} %)\n"
+            f"bits alone, worst per stage (mV): {replay}; "
+            f"{100 * result['replay_worst_fraction']:.3f} % of full scale, within 2 % for the first "
+            f"{result['replay_periods_within_2pct']} periods")
+
+
 def main(argv=None):
     parser = _parser()
     arguments, extra = parser.parse_known_args(argv)
@@ -69,6 +142,9 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(extra)}")
     if arguments.command == "netlist":
         return _netlist(arguments)
+    if arguments.command == "loop":
+        arguments.command_line = None if argv is None else "boma-sizer " + " ".join(argv)
+        return _loop(arguments)
     return _layout(arguments)
 
 

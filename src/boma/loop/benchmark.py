@@ -1,0 +1,38 @@
+import argparse
+import sys
+import time
+
+import numpy as np
+
+from .plan import POINTS, SWEEP_DBFS, load
+from .scale import tone
+from .sim import Loop
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m boma.loop.benchmark",
+                                     description="time the peak-SNDR sweep, all amplitudes at once against one at a time")
+    parser.add_argument("plan")
+    parser.add_argument("--points", type=int, default=POINTS)
+    arguments = parser.parse_args(argv)
+    data, timing, coefficients = load(arguments.plan)
+    loop = Loop(timing, coefficients)
+    inputs = tone(10 ** (np.asarray(SWEEP_DBFS) / 20), data["sweep"]["signal_bin"], arguments.points)
+
+    start = time.perf_counter()
+    together, _ = loop.run(inputs)
+    vectorised = time.perf_counter() - start
+
+    start = time.perf_counter()
+    alone = np.column_stack([loop.run(inputs[:, i])[0] for i in range(inputs.shape[1])])
+    one_at_a_time = time.perf_counter() - start
+
+    print(f"{inputs.shape[1]} amplitudes x {arguments.points} samples")
+    print(f"all at once     {vectorised:.2f} s")
+    print(f"one at a time   {one_at_a_time:.2f} s")
+    print(f"same bits       {bool(np.array_equal(together, alone))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,223 @@
+import json
+import math
+import os
+import tempfile
+from fractions import Fraction
+from numbers import Integral, Real
+from pathlib import Path
+
+import numpy as np
+
+from . import spectrum
+from .ntf import HINF, LoopError, inband_noise_power
+from .scale import peaks, scale_to, tone
+from .sim import Loop
+from .topology import Coefficients, Timing, realise
+
+BAND_LOW = 20.0  # Hz
+POINTS = 2 ** 16
+SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -16, -12, -10, -8, -7, -6, -5, -4, -3, -2, -1)
+TONE = 0.3  # test tone as a fraction of the band edge
+UNSTABLE = 100.0  # a state this many times the DAC level means the loop has run away
+VREF = 0.6  # V, differential DAC level, equal to the op-amp's peak differential output
+SWING = 0.5  # V, peak differential state after scaling
+RANGE = 0.6  # V, peak differential output of the op-amp (1.2 Vpp at 1.2 V)
+
+
+def _integer(name, value, least):
+    if isinstance(value, bool) or not isinstance(value, Integral) or value < least:
+        raise LoopError(f"{name} must be an integer of at least {least}, got {value!r}")
+    return int(value)
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+        raise LoopError(f"{name} must be a finite positive number, got {value!r}")
+    return float(value)
+
+
+def _band(fs, points, bw):
+    try:
+        first, last = spectrum.band_bins(fs, points, BAND_LOW, bw)
+        signal_bin = spectrum.coherent_bin(TONE * bw, fs, points)
+    except spectrum.SpectrumError as error:
+        raise LoopError(f"no usable in-band bins: {error}") from None
+    lobe = spectrum.LOBE["blackman_harris7"]
+    if signal_bin - lobe < first or signal_bin + lobe > last or last - first + 1 <= 4 * lobe:
+        raise LoopError(f"the band {BAND_LOW:g} Hz to {bw:g} Hz holds bins {first} to {last} of {points} points, "
+                        f"too few for a test tone and its window; raise the band or lower the OSR")
+    return first, last, signal_bin
+
+
+def sweep(loop, amplitudes_dbfs, signal_bin, points, fs, bw):
+    """Run every amplitude at once and analyse the output; returns per-amplitude figures and the state records."""
+    amplitudes = 10 ** (np.asarray(amplitudes_dbfs, dtype=float) / 20)
+    bits, states = loop.run(tone(amplitudes, signal_bin, points))
+    figures = spectrum.analyse(bits, fs, signal_bin, band=(BAND_LOW, bw))
+    found = peaks(states)
+    stable = np.max(found, axis=0) < UNSTABLE
+    return figures, found, stable, states
+
+
+def stable_prefix(stable):
+    """Amplitudes, lowest first, up to the first one at which the loop runs away."""
+    usable = []
+    for index, flag in enumerate(stable):
+        if not flag:
+            break
+        usable.append(index)
+    if not usable:
+        raise LoopError("the loop runs away at the lowest amplitude of the sweep")
+    return usable
+
+
+def peak_index(values, usable):
+    """The usable amplitude of highest SQNR; the lower amplitude wins a tie."""
+    values = np.asarray(values, dtype=float)
+    if not usable or not np.all(np.isfinite(values[usable])):
+        raise LoopError("the sweep holds no finite SQNR to pick a peak from")
+    return max(usable, key=lambda index: (values[index], -index))
+
+
+def plan(order=4, osr=128, bw=20e3, shared_from=2, hinf=HINF, points=POINTS, vref=VREF, swing=SWING):
+    """The loop plan: NTF, coefficients, capacitor ratios, scaled swings, peak SQNR and slot timing."""
+    order = _integer("order", order, 2)
+    osr = _integer("OSR", osr, 2)
+    bw = _positive("band edge", bw)
+    shared_from = _integer("--shared-from", shared_from, 0)
+    points = _integer("points", points, 64)
+    vref, swing = _positive("vref", vref), _positive("swing", swing)
+    if swing > RANGE:
+        raise LoopError(f"a swing of {swing:g} V lies outside the op-amp's {RANGE:g} V peak differential output")
+    timing = Timing(order, shared_from)
+    timing.check()
+    fs = 2 * osr * bw
+    first, last, signal_bin = _band(fs, points, bw)
+
+    # NTF AND COEFFICIENTS
+    raw, zeros, poles = realise(timing, osr, hinf)
+    figures, found, stable, _ = sweep(Loop(timing, raw), SWEEP_DBFS, signal_bin, points, fs, bw)
+    stable_top = stable_prefix(stable)[-1]
+    scale_dbfs = SWEEP_DBFS[stable_top]
+
+    # SCALING
+    target = swing / vref
+    coefficients = scale_to(Loop, timing, raw, 10 ** (scale_dbfs / 20), signal_bin, points, target)
+    loop = Loop(timing, coefficients)
+    radius = loop.check_stable()
+    figures, found, stable, _ = sweep(loop, SWEEP_DBFS, signal_bin, points, fs, bw)
+    usable = stable_prefix(stable)
+    best = peak_index(figures["sqnr_db"], usable)
+    at_six = SWEEP_DBFS.index(-6)
+    predicted = 10 * math.log10(0.125 / inband_noise_power(zeros, poles, osr))
+
+    ts = 1 / fs
+    slot = ts * timing.slot
+    stages = []
+    for row in timing.describe():
+        k = row["stage"]
+        stages.append(dict(row, **{
+            "cs_over_ci": coefficients.b if k == 1 else coefficients.c[k - 2],
+            "cdac_over_ci": abs(coefficients.a[k - 1]),
+            "dac_sign": 1 if coefficients.a[k - 1] >= 0 else -1,
+            "cres_over_ci": coefficients.g.get(k),
+            "swing_v": float(found[k - 1, stable_top] * vref),
+            "swing_v_at_minus6dbfs": float(found[k - 1, at_six] * vref),
+        }))
+
+    return {
+        "order": order, "osr": osr, "bw_hz": bw, "band_low_hz": BAND_LOW, "shared_from": shared_from,
+        "quantizer_bits": 1,
+        "clock": {
+            "fs_hz": fs, "ts_ns": ts * 1e9,
+            "slot_ns": slot * 1e9, "slot_ts": str(timing.slot),
+            "switch_closed_ns": (slot - 2e-9) * 1e9,
+            "own_op_amp_stages": timing.own, "own_window_ns": ts / 2 * 1e9,
+            "shared_stages": timing.shared,
+            "quantizer_sample_ts": str(timing.quantizer_sample),
+            "decision_ts": [str(edge) for edge in timing.decision],
+        },
+        "ntf": {
+            "hinf": hinf,
+            "out_of_band_gain": float(np.max(np.abs(loop.ntf(np.exp(1j * np.linspace(1e-3, np.pi, 4096)))))),
+            "zeros": [[float(z.real), float(z.imag)] for z in zeros],
+            "poles": [[float(p.real), float(p.imag)] for p in poles],
+            "largest_pole_radius": radius,
+            "predicted_sqnr_db_at_minus6dbfs": predicted,
+        },
+        "coefficients": coefficients.as_dict(),
+        "stages": stages,
+        "scaling": {
+            "vref_v": vref, "swing_target_v": swing, "op_amp_range_v": RANGE,
+            "margin_v": RANGE - swing, "scaled_at_dbfs": scale_dbfs,
+            "largest_swing_v": float(np.max(found[:, usable]) * vref),
+        },
+        "sweep": {
+            "points": points, "window": "blackman_harris7", "signal_bin": signal_bin,
+            "tone_hz": signal_bin * fs / points, "band_bins": [first, last],
+            "amplitude_dbfs": list(SWEEP_DBFS),
+            "sqnr_db": [round(float(x), 2) for x in figures["sqnr_db"]],
+            "sndr_db": [round(float(x), 2) for x in figures["sndr_db"]],
+            "stable": [bool(x) for x in stable],
+            "peak_sqnr_db": float(figures["sqnr_db"][best]),
+            "peak_sndr_db": float(figures["sndr_db"][best]),
+            "peak_at_dbfs": SWEEP_DBFS[best],
+            "sqnr_db_at_minus6dbfs": float(figures["sqnr_db"][at_six]),
+            "max_stable_dbfs": SWEEP_DBFS[usable[-1]],
+        },
+    }
+
+
+# PLAN FILES
+
+def write(data, path, command=None):
+    """Write a plan atomically: a temporary file beside the target, then a rename."""
+    path = Path(path)
+    if command:
+        data = {"generated_by": command, **data}
+    text = json.dumps(data, indent=1) + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+REQUIRED = ("order", "osr", "bw_hz", "shared_from", "clock", "coefficients", "stages", "scaling")
+
+
+def load(path):
+    """Read a plan file and rebuild its timing and coefficients; a missing or garbled file raises LoopError."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LoopError(f"plan file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LoopError(f"plan file {path} is garbled: {error}") from None
+    if not isinstance(data, dict):
+        raise LoopError(f"plan file {path} is garbled: it holds no JSON object")
+    missing = [key for key in REQUIRED if key not in data]
+    if missing:
+        raise LoopError(f"plan file {path} lacks {', '.join(missing)}")
+    timing = Timing(data["order"], data["shared_from"])
+    if not isinstance(data["coefficients"], dict) or not isinstance(data["clock"], dict):
+        raise LoopError(f"plan file {path} is garbled: clock and coefficients must be objects")
+    coefficients = Coefficients.from_dict(data["coefficients"])
+    if len(coefficients.a) != timing.order or len(coefficients.c) != timing.order - 1 \
+            or set(coefficients.g) != set(timing.resonators):
+        raise LoopError(f"plan file {path} is garbled: its coefficients do not fit order {timing.order}")
+    if not all(math.isfinite(x) for x in [*coefficients.a, coefficients.b, *coefficients.c, *coefficients.g.values()]):
+        raise LoopError(f"plan file {path} is garbled: a coefficient is not finite")
+    try:
+        slot = Fraction(str(data["clock"]["slot_ts"]))
+    except (KeyError, TypeError, ValueError, ZeroDivisionError):
+        slot = None
+    if slot != timing.slot:
+        raise LoopError(f"plan file {path} is garbled: its slot does not follow from order and --shared-from")
+    return data, timing, coefficients

@@ -32,10 +32,21 @@ and the design review's findings with the test or run covering each are in "Desi
 
 signoff ends this design in SIGNOFF OPEN: DRC, LVS and extraction are clean, and the rows
 not met yet (settling in each slot, the common mode over mismatch) stand in
-signoff/pending with their best figures. The gm/ID tables (`lut`), the loop plan (`loop`),
-sizing from the plan (`opamp`), the before-and-after report (`verify`), the views and the
-quantizer are not built yet. Those commands exist and exit with status 2. signoff/pending
-lists every part that is still open, one row each, and `make pending` prints it.
+signoff/pending with their best figures.
+
+The loop plan (`boma-sizer loop`, or `boma.loop.plan(order=4, osr=128, bw=20e3,
+shared_from=2)` from Python) synthesises the NTF with optimised zeros, realises it for the
+clock plan's delays at any sharing, scales the swings to the op-amp's range and measures
+the SQNR with coherent FFTs. plans/audio4.json is the reference modulator's plan, and
+"Loop plan of the audio modulator" (doc/) gives its figures. Its own checks are the SQNR
+slope against OSR and a second simulation of the same ideal switched-capacitor network in
+ngspice (`boma-sizer loop --second-sim PLAN`), whose deck for plans/audio4.json is
+benches/loop/audio4.sp.
+
+The gm/ID tables (`lut`), the capacitors and op-amp requirements in the plan, sizing from
+the plan (`opamp`), the before-and-after report (`verify`), the views and the quantizer are
+not built yet. Those commands exist and exit with status 2. signoff/pending lists every
+part that is still open, one row each, and `make pending` prints it.
 
 ## Tools
 
@@ -63,6 +74,10 @@ make test
 | cells | writes build/cells/opamp_shared.spice from its sizes file, the schematic that signoff uses |
 | schematic | writes the committed cells/opamp_shared.spice from the same sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
+| plan | writes the committed loop plan plans/audio4.json |
+| loopdeck | writes the committed second-simulation deck benches/loop/audio4.sp from the plan |
+| secondsim | runs the second simulation of plans/audio4.json in ngspice and compares it with the numpy loop |
+| plots | redraws the two PNG plots of the loop document (needs the doc extra, `pip install -e '.[doc]'`) |
 | prelayout | runs every bench on the schematic at the nine corner and temperature points and prints the worst figure of each row |
 | signoff | runs `signoff run signoff/opamp_shared.toml` |
 | pending | prints signoff/pending |
