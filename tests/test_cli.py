@@ -118,3 +118,9 @@ def test_loop_order_that_is_not_a_number_fails(capsys):
         cli.main(["loop", "--order", "four"])
     assert stop.value.code == 2
     assert "invalid int value" in capsys.readouterr().err
+
+
+def test_loop_into_a_folder_that_cannot_be_made_fails(tmp_path, capsys):
+    (tmp_path / "file").write_text("")
+    assert cli.main(["loop", "-o", str(tmp_path / "file" / "plan.json")]) == 2
+    assert "cannot write" in capsys.readouterr().err

@@ -88,7 +88,11 @@ def _loop(arguments):
         return 2
     if arguments.output:
         command = "boma-sizer loop " + " ".join(sys.argv[2:]) if arguments.command_line is None else arguments.command_line
-        write(result, arguments.output, command)
+        try:
+            write(result, arguments.output, command)
+        except OSError as error:
+            print(f"error: cannot write {arguments.output}: {error}", file=sys.stderr)
+            return 2
     print(_plan_report(result))
     return 0
 
