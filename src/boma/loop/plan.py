@@ -1,13 +1,12 @@
 import json
 import math
-import os
-import tempfile
 from fractions import Fraction
 from numbers import Integral, Real
 from pathlib import Path
 
 import numpy as np
 
+from ..files import write_atomic
 from . import spectrum
 from .ntf import HINF, LoopError, inband_noise_power
 from .scale import peaks, scale_to, tone
@@ -102,7 +101,7 @@ def plan(order=4, osr=128, bw=20e3, shared_from=2, hinf=HINF, points=POINTS, vre
 
     # SCALING
     target = swing / vref
-    coefficients = scale_to(Loop, timing, raw, 10 ** (scale_dbfs / 20), signal_bin, points, target)
+    coefficients = scale_to(timing, raw, 10 ** (scale_dbfs / 20), signal_bin, points, target)
     loop = Loop(timing, coefficients)
     radius = loop.check_stable()
     figures, found, stable, _ = sweep(loop, SWEEP_DBFS, signal_bin, points, fs, bw)
@@ -175,17 +174,7 @@ def write(data, path, command=None):
     path = Path(path)
     if command:
         data = {"generated_by": command, **data}
-    text = json.dumps(data, indent=1) + "\n"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
+    return write_atomic(path, json.dumps(data, indent=1) + "\n")
 
 
 REQUIRED = ("order", "osr", "bw_hz", "shared_from", "clock", "coefficients", "stages", "scaling")

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .ntf import LoopError
+from .sim import Loop
 from .topology import Coefficients
 
 
@@ -27,9 +28,9 @@ def rescale(coefficients, factors):
     return Coefficients(a, coefficients.b * factors[0], c, g, coefficients.quantizer_gain / factors[-1])
 
 
-def scale_to(loop_class, timing, coefficients, amplitude, signal_bin, points, target):
+def scale_to(timing, coefficients, amplitude, signal_bin, points, target):
     """Scale every stage so its peak at the given input equals target (in units of the DAC level)."""
-    loop = loop_class(timing, coefficients)
+    loop = Loop(timing, coefficients)
     _, states = loop.run(tone(amplitude, signal_bin, points)[:, 0])
     found = peaks(states)
     if not np.all(np.isfinite(found)) or np.max(found) > 1e3:

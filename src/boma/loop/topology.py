@@ -2,7 +2,10 @@ import math
 from dataclasses import dataclass, field
 from fractions import Fraction
 
-from .ntf import LoopError
+import numpy as np
+
+from .ntf import LoopError, gain_at, synthesize, zero_angles
+from .sim import Loop
 
 NONOVERLAP = 1e-9  # s at each edge of a switch phase
 
@@ -132,8 +135,6 @@ class Coefficients:
 
 def resonator_gains(timing, osr):
     """Product c_j g_j of each resonator and the NTF zeros that it places."""
-    from .ntf import zero_angles
-
     angles = zero_angles(timing.order, osr)
     gains, zeros = {}, [] if timing.order % 2 == 0 else [1.0 + 0j]
     for stage, angle in zip(timing.resonators, angles):
@@ -150,11 +151,6 @@ def resonator_gains(timing, osr):
 
 def realise(timing, osr, hinf):
     """Coefficients of the clock plan's loop for the optimised NTF; c_k = 1 before scaling, b = a_1."""
-    import numpy as np
-
-    from .ntf import gain_at, synthesize
-    from .sim import Loop
-
     gains, zeros = resonator_gains(timing, osr)
     poles = synthesize(zeros, hinf)
     order = timing.order
