@@ -112,12 +112,15 @@ check's 3 dB.
 The OSR 128 value misses its second check. The NTF's in-band noise integral with an error
 power of 1/3 predicts 123.8 dB, and the loop reads 8.1 dB more (limit 3 dB). The 1-bit
 quantizer settles at an effective gain of 1.71 on the unscaled x4 (the mean of v x4 over
-the mean of x4 squared), which alone lowers the in-band noise by 4.7 dB against the
+the mean of x4 squared, from the script named under Window), which alone lowers the in-band noise by 4.7 dB against the
 unity-gain estimate. The miss stays listed in the pending row of the SQNR check.
 
 ### Window
 
-On the same record at -6 dBFS the windows read:
+The window figures and the effective gain come from a one-off Python script of 2026-12-23 that runs the
+unscaled loop at -6 dBFS on the plan's tone and reads the record with `boma.loop.spectrum.analyse` (numpy's
+`hanning` by hand). tests/test_loop_checks.py makes the same comparison at an amplitude of 0.5. The windows
+read:
 
 | window | SQNR |
 |---|---|
