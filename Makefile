@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 SIZES := cells/opamp_shared.sizes.toml
 
-.PHONY: install cells schematic layout plan loopdeck secondsim plots prelayout signoff pending test demo ci
+.PHONY: install cells schematic layout lut luttt lutplots lutbench plan loopdeck secondsim plots prelayout signoff pending test demo ci
 
 install:
 	$(BASE_PYTHON) -m venv .venv
@@ -24,6 +24,20 @@ schematic:
 layout:
 	mkdir -p build/layout build/gds
 	$(PYTHON) -m boma.layout.opamp_shared --sizes $(SIZES) --tcl build/layout/opamp_shared.tcl --gds build/gds/opamp_shared.gds
+
+# GM/ID TABLES
+lut:
+	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners tt ss ff --temps -40 27 85
+
+# the slice that the tests read
+luttt:
+	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners tt --temps 27
+
+lutplots:
+	$(PYTHON) doc/figures/lut.py --tables build/lut
+
+lutbench:
+	$(PYTHON) -m boma.gmid.benchmark -o build/benchmark/lut.json
 
 # LOOP PLAN
 plan:
@@ -61,6 +75,7 @@ demo:
 	$(MAKE) signoff
 
 ci:
+	$(MAKE) luttt
 	$(MAKE) test
 	$(MAKE) cells
 	$(MAKE) layout

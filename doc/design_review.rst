@@ -101,9 +101,13 @@ First review
      - pfet_01v8_lvt gives 0.96 uA/um with 2 um fingers and 0.72 with 10 um, and hsa
        mode changes the result again
      - high
-     - Every ngspice run gets signoff's start-up settings. Finger width as a table axis is
-       not built yet.
-     - Not built yet (``boma:lut``, ``boma:check:lut_op``)
+     - Every ngspice run gets signoff's start-up settings, and the gm/ID tables carry finger
+       width as an axis (0.7, 2 and 4 um); a lookup at another finger width is refused.
+     - tests/test_lut.py: the tt 27 C tables against a direct .op at six points off the
+       grid, two of them at W = 20 um with nf = 10 (worst 1.69 % on ID/W, limit 2 %), and
+       the same .op without hsa mode, which disagrees by up to 38 % ("gm/ID tables",
+       runs of 2026-12-23). The layout drawing the chosen finger width waits for the
+       sizer (``boma:opamp:shared``).
    * - 11\. ``--shared-from``
      - ``--shared-from 3`` got Ts/3 instead of Ts/2, so GBW came out 1.5 times too high
      - medium

@@ -3,13 +3,12 @@ import importlib
 import sys
 from pathlib import Path
 
-from . import __version__
+from . import __version__, kit
 
 SIZES = "cells/opamp_shared.sizes.toml"
 
 # command: (help, pending row)
 PENDING = {
-    "lut": ("gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt", "boma:lut"),
     "opamp": ("op-amp sizing from a loop plan", "boma:opamp:shared"),
     "verify": ("predicted against simulated figures over corners and mismatch", "boma:verify"),
 }
@@ -42,6 +41,25 @@ def _parser():
     loop.add_argument("--periods", type=int, default=300)
     loop.add_argument("--folder", help="run folder of the second simulation")
 
+    lut = commands.add_parser("lut", help="gm/ID tables from batch ngspice sweeps")
+    lut.add_argument("--vdd", type=float, default=1.2)
+    lut.add_argument("--devices", nargs="+", default=list(kit.DEVICES))
+    lut.add_argument("--corners", nargs="+", default=list(kit.PROCESSES))
+    lut.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
+    lut.add_argument("--lengths", nargs="+", type=float, help="L values in um (default: 8 from 0.35 to 4)")
+    lut.add_argument("-o", "--output", default="build/lut", help="folder of the tables")
+    lut.add_argument("--folder", default="build/runs/lut", help="folder of the ngspice runs")
+
+    lookup = commands.add_parser("lookup", help="figures of a gm/ID table at one point")
+    lookup.add_argument("table")
+    lookup.add_argument("--l", type=float, required=True, help="um")
+    lookup.add_argument("--finger", type=float, required=True, help="finger width in um")
+    lookup.add_argument("--vds", type=float, required=True)
+    lookup.add_argument("--vsb", type=float, default=0.0)
+    bias = lookup.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--vgs", type=float)
+    bias.add_argument("--gm-id", type=float)
+
     for name, (summary, _) in PENDING.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
     return parser
@@ -65,6 +83,46 @@ def _layout(arguments):
         print("error: the layout generator boma.layout.opamp_shared is not installed", file=sys.stderr)
         return 2
     return generator.main(["--sizes", arguments.sizes, "--tcl", arguments.tcl, "--gds", arguments.gds]) or 0
+
+
+def _lut(arguments):
+    from .gmid import TableError, sweep
+    from .spice import SpiceError
+
+    try:
+        grid = sweep.Grid(arguments.vdd, **({"lengths": tuple(arguments.lengths)} if arguments.lengths else {}))
+        grid.check()
+        todo = sweep.jobs(arguments.devices, arguments.corners, arguments.temps)
+    except (TableError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(f"lut: {len(todo)} runs of {len(grid.lengths)} L x {len(grid.fingers)} finger widths x "
+          f"{len(grid.voltages)} VGS x {len(grid.voltages)} VDS x {len(grid.vsb)} VSB on {sweep.spice.jobs()} workers",
+          flush=True)
+    try:
+        sweep.build_all(todo, grid, arguments.output, arguments.folder, arguments.command_line,
+                        report=lambda line: print(line, flush=True))
+    except (TableError, SpiceError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _lookup(arguments):
+    from .gmid import Table, TableError
+
+    try:
+        table = Table.load(arguments.table)
+        point = table.point(arguments.l, arguments.finger, arguments.vds, arguments.vsb,
+                            vgs=arguments.vgs, gm_id=arguments.gm_id)
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print(f"{table.name} at L {arguments.l:g} um, finger {arguments.finger:g} um, VDS {arguments.vds:g} V, "
+          f"VSB {arguments.vsb:g} V")
+    print(f"gm/ID {point['gm_id']:.3f} /V, ID/W {point['id_w'] * 1e6:.4g} uA/um, gm/gds {point['gm_gds']:.1f}, "
+          f"fT {point['ft'] / 1e9:.3f} GHz, Vdsat {point['vdsat'] * 1e3:.1f} mV, VGS {point['vgs'] * 1e3:.1f} mV")
+    return 0
 
 
 def _loop(arguments):
@@ -146,6 +204,11 @@ def main(argv=None):
         parser.error(f"unrecognized arguments: {' '.join(extra)}")
     if arguments.command == "netlist":
         return _netlist(arguments)
+    if arguments.command == "lut":
+        arguments.command_line = "boma-sizer " + " ".join(sys.argv[1:] if argv is None else argv)
+        return _lut(arguments)
+    if arguments.command == "lookup":
+        return _lookup(arguments)
     if arguments.command == "loop":
         arguments.command_line = None if argv is None else "boma-sizer " + " ".join(argv)
         return _loop(arguments)

@@ -23,11 +23,11 @@ def jobs():
     return max(1, int(os.environ.get("BOMA_JOBS") or os.cpu_count() or 1))
 
 
-def run(body, folder, name="run"):
+def run(body, folder, name="run", init=kit.SPICEINIT):
     """Run a deck body (no title line) in batch mode in its own folder; return {figure: value} of its 'name = number' lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(kit.SPICEINIT) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     body = body.rstrip()

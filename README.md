@@ -43,15 +43,28 @@ slope against OSR and a second simulation of the same ideal switched-capacitor n
 ngspice (`boma-sizer loop --second-sim PLAN`), whose deck for plans/audio4.json is
 benches/loop/audio4.sp.
 
-The gm/ID tables (`lut`), the capacitors and op-amp requirements in the plan, sizing from
-the plan (`opamp`), the before-and-after report (`verify`), the views and the quantizer are
-not built yet. Those commands exist and exit with status 2. signoff/pending lists every
+The gm/ID tables (`boma-sizer lut`) hold ID, gm, gds, gmb, the capacitances, Vth, Vdsat
+and the thermal and flicker noise densities of nfet_01v8_lvt and pfet_01v8_lvt on a grid of
+L, finger width, VGS, VDS and VSB, one table per corner and temperature in build/lut/, made
+by batch ngspice sweeps on the kit's models with signoff's start-up settings. Finger width
+is an axis because the models are binned by it. `boma.gmid` looks up gm/ID, ID/W, gm/gds,
+fT, Vdsat and VGS at a point given by VGS or by gm/ID, only inside the grid, and
+`boma-sizer lookup TABLE` prints them. The tables are checked against direct operating
+points and against pygmid's Lookup, which reads our starter-kit export. "gm/ID tables"
+(doc/) describes the format, the checks and the benchmark against the structure of the
+starter kit's sweep.
+
+The capacitors and op-amp requirements in the plan, sizing from the plan (`opamp`), the
+before-and-after report (`verify`), the views and the quantizer are not built yet. Those
+commands exist and exit with status 2. signoff/pending lists every
 part that is still open, one row each, and `make pending` prints it.
 
 ## Tools
 
 The project needs Python 3.11, ngspice 45, Magic, Netgen, KLayout, the sky130A PDK at
-`$PDK_ROOT` and `signoff`. The `signoff` tool must be on PATH and is not part of this
+`$PDK_ROOT` and `signoff`. The test extra installs pygmid and scipy from PyPI, for the
+comparison of our table lookup with pygmid's. pygmid's own sweep drives Spectre, which is
+not on our machines, so only its Lookup is used. The `signoff` tool must be on PATH and is not part of this
 repository. It judges what the project has built, and only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
@@ -74,6 +87,10 @@ make test
 | cells | writes build/cells/opamp_shared.spice from its sizes file, the schematic that signoff uses |
 | schematic | writes the committed cells/opamp_shared.spice from the same sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
+| lut | builds the gm/ID tables of both devices at tt, ss and ff and -40, 27 and 85 C in build/lut/ |
+| luttt | builds only the tt, 27 C tables that the tests read |
+| lutplots | redraws the three PNG plots of the table document from build/lut/ (doc extra) |
+| lutbench | times the whole grid against one run per L and VSB point, at the core count and at 2 workers |
 | plan | writes the committed loop plan plans/audio4.json |
 | loopdeck | writes the committed second-simulation deck benches/loop/audio4.sp from the plan |
 | secondsim | runs the second simulation of plans/audio4.json in ngspice and compares it with the numpy loop |
@@ -83,7 +100,7 @@ make test
 | pending | prints signoff/pending |
 | test | runs pytest on tests/ |
 | demo | cells, layout and signoff |
-| ci | test, cells, layout, signoff and pending |
+| ci | luttt, test, cells, layout, signoff and pending |
 
 The committed schematic must be exactly what `make cells` builds, so edit the sizes file
 and run `make schematic`, never edit the schematic. signoff's rebuilt check compares the
