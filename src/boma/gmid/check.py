@@ -49,14 +49,21 @@ POINTS = (
 GRID_POINTS = (
     Point("nfet_01v8_lvt", 1.0, 20.0, 10, 0.6, 0.0, vgs=0.625),
     Point("pfet_01v8_lvt", 2.8, 2.8, 4, 0.4, 0.4, vgs=0.6),
+    Point("nfet_01v8_lvt", 0.5, 4.0, 1, 0.9, 0.2, vgs=0.75),
+    Point("pfet_01v8_lvt", 0.5, 0.7, 1, 0.3, 0.0, vgs=0.55),
 )
+# stored quantities, compared where the device is a single finger, so that its junctions are the table's;
+# the .op prints them in the table's conventions, written out again here
+STORED = {"gmb": "@{0}[gmbs]", "cgs": "-@{0}[cgs]", "cgd": "-@{0}[cgd]", "cdd": "@{0}[cdd] + @{0}[capbd]",
+          "vth": "abs(@{0}[vth])", "vdsat": "abs(@{0}[vdsat])"}
 GRID_TOLERANCE = 1e-5
 
 
 def deck(point, vgs, corner):
-    """A direct .op of one device of the kit at the point, printing ID, gm and gds."""
+    """A direct .op of one device of the kit at the point, printing ID, gm, gds, cgg and the stored quantities."""
     sign = 1 if point.device.startswith("n") else -1
     model = kit.device(point.device)
+    stored = [f"let op_{name} = {expression.format(f'm.xm.m{model}')}" for name, expression in STORED.items()]
     return "\n".join([
         kit.header(corner).rstrip(),
         f"vd d 0 {sign * point.vds:.6g}", f"vg g 0 {sign * vgs:.9g}", f"vb b 0 {-sign * point.vsb:.6g}",
@@ -64,7 +71,7 @@ def deck(point, vgs, corner):
         ".control", "op",
         f"let op_id = abs(@m.xm.m{model}[id])", f"let op_gm = @m.xm.m{model}[gm]",
         f"let op_gds = @m.xm.m{model}[gds]", f"let op_cgg = @m.xm.m{model}[cgg]", "print op_id op_gm op_gds op_cgg",
-        ".endc"]) + "\n"
+        *stored, f"print {' '.join(f'op_{name}' for name in STORED)}", ".endc"]) + "\n"
 
 
 def compare(tables, points, folder, hsa=True):
@@ -90,8 +97,15 @@ def compare(tables, points, folder, hsa=True):
         direct = {"gm_id": op_gm / op_id, "id_w": op_id / point.w, "gm_gds": op_gm / op_gds,
                   "ft": op_gm / (2 * math.pi * op_cgg)}
         table = tables[point.device]
+        names = FIGURES
+        if point.nf == 1:
+            try:
+                direct.update({name: found[f"op_{name}"] for name in STORED})
+            except KeyError as missing:
+                raise spice.SpiceError(f"{point.label}: the .op printed no {missing}") from None
+            names += tuple(STORED)
         figures = {}
-        for name in FIGURES:
+        for name in names:
             value = table.look(name, point.l, point.finger, point.vds, point.vsb, vgs=vgs)
             figures[name] = (value, direct[name], value / direct[name] - 1)
         rows.append((point, vgs, figures))

@@ -105,8 +105,10 @@ and we hold fT (from gm and cgg) to the same limit.
 
 The worst error of the three figures of the limit is 1.69 % (ID/W of the nfet at W = 20 um,
 nf = 10), and with fT it is 1.87 % (the pfet at L = 3 um). On the grid itself (the nfet at
-W = 20 um, nf = 10 and the pfet at W = 2.8 um, nf = 4) the table and the .op agree within
-4e-8, so all of the error is interpolation. The same .op run without hsa mode disagrees at every point, by up to 38 % on
+W = 20 um, nf = 10, the pfet at W = 2.8 um, nf = 4, and one single-finger device of each
+kind) the table and the .op agree within 4e-8, so all of the error is interpolation. At the
+single-finger points the command also compares gmb, cgs, cgd, cdd, Vth and Vdsat, which the
+.op prints in the table's conventions (cdd with capbd added), and they agree within 5e-8. The same .op run without hsa mode disagrees at every point, by up to 38 % on
 ID/W of the pfet at W = 20 um, nf = 10 (nfet there: -10.4 % on ID/W and -11.2 % on gm/gds),
 which shows that the start-up settings decide the result. tests/test_lut.py runs both.
 
