@@ -9,7 +9,7 @@ import pygmid
 import pytest
 
 from boma import cli, spice
-from boma.gmid import GridError, Table, TableError, check, path_for, starter, sweep
+from boma.gmid import GridError, Table, TableError, benchmark, check, path_for, starter, sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/lut"
@@ -172,6 +172,7 @@ def test_pygmid_on_log_coordinates_reproduces_the_log_lookup(tables, tmp_path, d
     (["--vdd", "1.21"], "not a whole number of 25 mV steps"),
     (["--lengths", "0.34", "1"], "L 0.34 um is below 0.35 um"),
     (["--lengths", "1", "0.5"], "lengths of the grid must rise"),
+    (["--lengths", "1"], "needs at least 2 lengths"),
 ])
 def test_bad_input_to_lut_exits_2_and_writes_nothing(tmp_path, capsys, arguments, message):
     out = tmp_path / "lut"
@@ -266,3 +267,38 @@ def test_the_check_command_passes_on_the_tables(tables, tmp_path, capsys):
     assert check.main(["--tables", str(TABLES), "--folder", str(tmp_path)]) == 0
     output = capsys.readouterr().out
     assert "with hsa mode" in output and "without hsa mode" in output and "noise_100meg" in output
+
+
+# BENCHMARK
+SMALL = sweep.Grid(0.9, lengths=(1.0, 2.0), fingers=(2.0,), vsb=(0.0, 0.3))
+
+
+@pytest.fixture(scope="module")
+def small(tmp_path_factory):
+    """A small table and the same grid run one ngspice process per L and VSB point."""
+    folder = tmp_path_factory.mktemp("small")
+    job = sweep.jobs(["nfet_01v8_lvt"], ["tt"], [27])[0]
+    path = sweep.build(job, SMALL, folder / "tables", folder / "runs")
+    _, _, count = benchmark.per_point([job], SMALL, folder / "per_point", 2)
+    assert count == 4
+    return job, folder / "per_point", path
+
+
+def test_the_per_point_structure_gives_the_same_table(small):
+    job, folder, path = small
+    assert benchmark.agreement(job, SMALL, folder, Table.load(path)) < 1e-6
+
+
+@pytest.mark.parametrize("factors", [(1.03, 1.05), (1.05, 1.03)])
+def test_agreement_reports_the_largest_difference_in_either_order(small, factors):
+    job, folder, path = small
+    table = Table.load(path)
+    table.data["id"][0, 0, 30, 10, 0] *= factors[0]
+    table.data["gm"][0, 0, 20, 30, 1] *= factors[1]
+    assert benchmark.agreement(job, SMALL, folder, table) == pytest.approx(0.05, rel=1e-4)
+
+
+def test_agreement_without_the_runs_fails(small, tmp_path):
+    job, _, path = small
+    with pytest.raises(TableError, match="cannot read .*dc.raw"):
+        benchmark.agreement(job, SMALL, tmp_path, Table.load(path))

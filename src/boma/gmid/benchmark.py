@@ -17,7 +17,8 @@ from .table import Table
 
 
 def per_point_deck(job, grid, length, vsb):
-    """The starter kit's and pygmid's structure: one run per L and VSB, a DC sweep of VGS and VDS and a noise run per point."""
+    """The starter kit's and pygmid's structure: one run per L and VSB, with a DC sweep of VGS and VDS and a
+    noise run per point."""
     sign = 1 if job.device.startswith("n") else -1
     model = kit.device(job.device)
     volts = grid.voltages

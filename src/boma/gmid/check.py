@@ -160,8 +160,9 @@ def main(argv=None):
 
     from .table import load
 
-    parser = argparse.ArgumentParser(prog="python -m boma.gmid.check",
-                                     description="tt 27 C tables against direct operating points, with and without hsa mode")
+    parser = argparse.ArgumentParser(
+        prog="python -m boma.gmid.check",
+        description="tt 27 C tables against direct operating points, with and without hsa mode")
     parser.add_argument("--tables", default="build/lut")
     parser.add_argument("--folder", default="build/runs/lut_check")
     arguments = parser.parse_args(argv)

@@ -11,7 +11,7 @@ FIELDS = {"ID": "id", "VT": "vth", "GM": "gm", "GMB": "gmb", "GDS": "gds", "CGG"
 
 
 def fields(table, finger):
-    """One finger width of a table as the starter kit's MATLAB structure: arrays on (L, VGS, VDS, VSB), L and W in um."""
+    """One finger width of a table as the starter kit's MATLAB structure, arrays on (L, VGS, VDS, VSB)."""
     index = table._finger(finger)
     data = {"INFO": f"{table.device} {table.process} {table.temp:g} C, from {table.path or 'boma-sizer lut'}",
             "CORNER": table.process.upper(), "TEMP": table.temp + KELVIN, "NFING": 1.0,

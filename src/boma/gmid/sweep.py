@@ -41,8 +41,11 @@ class Grid:
             raise TableError(f"vdd {self.vdd:g} V is not a whole number of {self.step * 1e3:g} mV steps")
         if min(self.lengths) < kit.L_MIN_UM - 1e-12:
             raise TableError(f"L {min(self.lengths):g} um is below {kit.L_MIN_UM:g} um")
-        for name, axis in (("lengths", self.lengths), ("fingers", self.fingers), ("vsb", self.vsb)):
-            if len(axis) == 0 or any(b <= a for a, b in zip(axis, axis[1:])):
+        for name, axis, shortest in (("lengths", self.lengths, 2), ("fingers", self.fingers, 1), ("vsb", self.vsb, 2)):
+            if len(axis) < shortest:
+                raise TableError(f"the grid needs at least {shortest} {name}, so that a lookup can interpolate "
+                                 "between them")
+            if any(b <= a for a, b in zip(axis, axis[1:])):
                 raise TableError(f"the {name} of the grid must rise strictly: {axis}")
         if max(self.vsb) > self.vdd:
             raise TableError(f"VSB {max(self.vsb):g} V is above vdd")
@@ -234,7 +237,8 @@ def build(job, grid, out, folder, command=""):
 
 
 def build_all(todo, grid, out="build/lut", folder="build/runs/lut", command="", workers=None, report=print):
-    """Build tables on a pool of BOMA_JOBS workers; a progress line per finished run. Any failure is raised after the pool drains."""
+    """Build tables on a pool of BOMA_JOBS workers with a progress line per finished run; failures are raised
+    once the pool has drained."""
     grid.check()
     start = time.monotonic()
     done, failures = {}, []

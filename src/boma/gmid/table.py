@@ -34,7 +34,8 @@ class GridError(TableError):
 
 @dataclass
 class Table:
-    """gm/ID table of one device, corner and temperature on (L, finger width, VGS, VDS, VSB); pfet voltages and currents are magnitudes."""
+    """gm/ID table of one device, corner and temperature on (L, finger width, VGS, VDS, VSB).
+    pfet voltages and currents are magnitudes."""
     device: str
     process: str
     temp: float
@@ -105,7 +106,8 @@ class Table:
         for name in QUANTITIES:
             if self.data[name].shape != self.shape:
                 raise TableError(f"{self.path or self.name}: {name} is {self.data[name].shape}, not {self.shape}")
-            if not np.all(np.isfinite(self.data[name][:, :, :, 1:] if name in UNDEFINED_AT_ZERO_VDS else self.data[name])):
+            values = self.data[name][:, :, :, 1:] if name in UNDEFINED_AT_ZERO_VDS else self.data[name]
+            if not np.all(np.isfinite(values)):
                 raise TableError(f"{self.path or self.name}: {name} holds values that are not numbers")
         return self
 
