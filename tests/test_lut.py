@@ -136,7 +136,7 @@ def _log_export(table, finger, path):
     interpolation. pygmid reads the branch above the peak only for a ratio named GM_ID, so GM holds ln(gm/ID)
     and ID holds ones."""
     from scipy.io import savemat
-    index = table._finger(finger)
+    index = table.finger_index(finger)
     with np.errstate(divide="ignore", invalid="ignore"):
         data = {f"LN{name.replace('_', '').upper()}": np.log(table._ratio(name)[:, index])
                 for name in ("id_w", "gm_gds", "ft")}

@@ -87,7 +87,7 @@ def _layout(arguments):
 
 def _lut(arguments):
     from .gmid import TableError, sweep
-    from .spice import SpiceError
+    from .spice import SpiceError, jobs
 
     try:
         grid = sweep.Grid(arguments.vdd, **({"lengths": tuple(arguments.lengths)} if arguments.lengths else {}))
@@ -97,7 +97,7 @@ def _lut(arguments):
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(f"lut: {len(todo)} runs of {len(grid.lengths)} L x {len(grid.fingers)} finger widths x "
-          f"{len(grid.voltages)} VGS x {len(grid.voltages)} VDS x {len(grid.vsb)} VSB on {sweep.spice.jobs()} workers",
+          f"{len(grid.voltages)} VGS x {len(grid.voltages)} VDS x {len(grid.vsb)} VSB on {jobs()} workers",
           flush=True)
     try:
         sweep.build_all(todo, grid, arguments.output, arguments.folder, arguments.command_line,

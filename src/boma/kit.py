@@ -16,6 +16,7 @@ PASSIVES = {
 PROCESSES = ("tt", "ss", "ff")
 PASSIVE_CORNERS = ("typ", "low", "high")
 L_MIN_UM = 0.35
+DIFFUSION_UM = 0.29  # source and drain length of one finger, as the kit's symbols assume
 VDD_RANGE = (0.9, 1.95)
 
 # signoff's start-up settings; without hsa mode the same line gives another current
@@ -97,6 +98,16 @@ def model_lines(corner, mismatch=False):
         text = text.replace("res_nom", f"res_{corner.res}").replace("cap_nom", f"cap_{corner.cap}")
         text = text.replace("res_typical__cap_typical", f"res_{corner.res}__cap_{corner.cap}")
     return text.split("\n")
+
+
+def fet(name, drain, gate, source, bulk, model, length, width, fingers=1):
+    """An instance line of a kit transistor with the source and drain areas of its drawn fingers."""
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return (f"{name} {drain} {gate} {source} {bulk} {model} l={length:g} w={width:g} nf={fingers} "
+            f"ad={drains * finger * DIFFUSION_UM:.6g} as={sources * finger * DIFFUSION_UM:.6g} "
+            f"pd={2 * drains * (finger + DIFFUSION_UM):.6g} ps={2 * sources * (finger + DIFFUSION_UM):.6g} "
+            f"nrd={DIFFUSION_UM / width:.6g} nrs={DIFFUSION_UM / width:.6g} sa=0 sb=0 sd=0 mult=1")
 
 
 def header(corner, seed=None):

@@ -60,7 +60,7 @@ def values(text):
     return found
 
 
-def run_many(tasks):
+def run_many(tasks, workers=None):
     """Run (deck, folder, name) tuples on a pool of BOMA_JOBS workers, one ngspice thread each."""
-    with ThreadPoolExecutor(jobs()) as pool:
+    with ThreadPoolExecutor(workers or jobs()) as pool:
         return list(pool.map(lambda task: run(*task), tasks))

@@ -6,7 +6,6 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +26,7 @@ def per_point_deck(job, grid, length, vsb):
              f"vbulk b 0 {-sign * vsb:.6g}"]
     saved = []
     for index, finger in enumerate(grid.fingers):
-        lines.append(sweep.instance(f"x{index}", "ds", "g", "b", model, length, finger))
+        lines.append(kit.fet(f"x{index}", "ds", "g", "0", "b", model, length, finger))
         saved += [f"@m.x{index}.m{model}[{name}]" for name in sweep.PARAMETERS]
     sweep_values = " ".join(f"{sign * v:.6g}" for v in volts)
     lines += [".control", f"save {' '.join(saved)}",
@@ -60,8 +59,7 @@ def per_point(todo, grid, folder, workers):
     """Wall and CPU seconds of the per-L-and-VSB structure over the jobs; the runs' own DC results are checked after."""
     tasks = [task for job in todo for task in _per_point(job, grid, folder)]
     start, cpu = time.monotonic(), _children_cpu()
-    with ThreadPoolExecutor(workers) as pool:
-        found = list(pool.map(lambda task: spice.run(*task), tasks))
+    found = spice.run_many(tasks, workers)
     wall, cpu = time.monotonic() - start, _children_cpu() - cpu
     if any(result.get("lut_done") != 1 for result in found):
         raise spice.SpiceError("a per-point run did not finish its noise loop")

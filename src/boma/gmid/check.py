@@ -3,7 +3,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit, spice
-from .sweep import instance
 from .table import TableError
 
 TOLERANCE = 0.02
@@ -67,7 +66,7 @@ def deck(point, vgs, corner):
     return "\n".join([
         kit.header(corner).rstrip(),
         f"vd d 0 {sign * point.vds:.6g}", f"vg g 0 {sign * vgs:.9g}", f"vb b 0 {-sign * point.vsb:.6g}",
-        instance("xm", "d", "g", "b", model, point.l, point.w, point.nf),
+        kit.fet("xm", "d", "g", "0", "b", model, point.l, point.w, point.nf),
         ".control", "op",
         f"let op_id = abs(@m.xm.m{model}[id])", f"let op_gm = @m.xm.m{model}[gm]",
         f"let op_gds = @m.xm.m{model}[gds]", f"let op_cgg = @m.xm.m{model}[cgg]", "print op_id op_gm op_gds op_cgg",
@@ -133,7 +132,7 @@ def noise_deck(device, l, finger, vgs, vds, vsb, corner, gain=1000.0):
     return "\n".join([
         kit.header(corner).rstrip(),
         f"vd d 0 {sign * vds:.6g}", "vsense d dm 0", f"vg g 0 dc {sign * vgs:.6g} ac 1", f"vb b 0 {-sign * vsb:.6g}",
-        instance("xm", "dm", "g", "b", model, l, finger),
+        kit.fet("xm", "dm", "g", "0", "b", model, l, finger),
         f"fcopy 0 out vsense {gain:g}", "rload out 0 1 noisy=0",
         ".control", "noise v(out) vg lin 1 1 1", f"let noise_1hz = (onoise_spectrum / {gain:g})^2", "print noise_1hz",
         "noise v(out) vg lin 1 1e8 1e8", f"let noise_100meg = (onoise_spectrum / {gain:g})^2", "print noise_100meg",

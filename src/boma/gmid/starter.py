@@ -12,7 +12,7 @@ FIELDS = {"ID": "id", "VT": "vth", "GM": "gm", "GMB": "gmb", "GDS": "gds", "CGG"
 
 def fields(table, finger):
     """One finger width of a table as the starter kit's MATLAB structure, arrays on (L, VGS, VDS, VSB)."""
-    index = table._finger(finger)
+    index = table.finger_index(finger)
     data = {"INFO": f"{table.device} {table.process} {table.temp:g} C, from {table.path or 'boma-sizer lut'}",
             "CORNER": table.process.upper(), "TEMP": table.temp + KELVIN, "NFING": 1.0,
             "L": table.l.copy(), "W": float(table.finger[index]), "VGS": table.vgs.copy(),

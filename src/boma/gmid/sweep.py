@@ -14,7 +14,6 @@ FINGERS_UM = (0.7, 2.0, 4.0)  # one finger width in each width bin that the size
 VSB_V = (0.0, 0.2, 0.4, 0.6)
 TEMPS_C = (-40.0, 27.0, 85.0)
 STEP_V = 0.025
-DIFFUSION_UM = 0.29
 ARGUMENTS_PER_LINE = 100  # ngspice refuses a save line with many more
 
 # device parameters read per point; cdd gets the drain junction (capbd) added, as the starter kit's CDD has it
@@ -87,16 +86,6 @@ def _lines(command, items):
             for start in range(0, len(items), ARGUMENTS_PER_LINE)]
 
 
-def instance(name, drain, gate, bulk, model, length, width, fingers=1):
-    """A kit device with the source and drain areas of the layout's fingers."""
-    finger = width / fingers
-    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
-    return (f"{name} {drain} {gate} 0 {bulk} {model} l={length:g} w={width:g} nf={fingers} "
-            f"ad={drains * finger * DIFFUSION_UM:.6g} as={sources * finger * DIFFUSION_UM:.6g} "
-            f"pd={2 * drains * (finger + DIFFUSION_UM):.6g} ps={2 * sources * (finger + DIFFUSION_UM):.6g} "
-            f"nrd={DIFFUSION_UM / width:.6g} nrs={DIFFUSION_UM / width:.6g} sa=0 sb=0 sd=0 mult=1")
-
-
 def deck(job, grid):
     """One ngspice deck for a device, corner and temperature: every L, finger width and VSB side by side on one
     gate and one drain, a nested DC sweep of VGS and VDS, and a noise run at every point of it."""
@@ -111,7 +100,7 @@ def deck(job, grid):
     lines.append("* DEVICES")
     saved = []
     for index, ((il, iw, ib), length, finger) in enumerate(_instances(grid)):
-        lines.append(instance(f"x{index}", "ds", "g", f"b{ib}", model, length, finger))
+        lines.append(kit.fet(f"x{index}", "ds", "g", "0", f"b{ib}", model, length, finger))
         saved += [f"@{_probe(job.device, index)}[{name}]" for name in PARAMETERS]
 
     # wrdata with named vectors looks each one up at a cost of about a millisecond, so every vector of the

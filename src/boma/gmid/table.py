@@ -129,7 +129,7 @@ class Table:
                     raise TableError(f"unknown figure {name!r}; known: {' '.join(FIGURES + QUANTITIES)}")
         return self._ratios[name]
 
-    def _finger(self, finger):
+    def finger_index(self, finger):
         match = np.flatnonzero(np.abs(self.finger - finger) < 1e-6)
         if len(match) != 1:
             raise GridError(f"finger width {finger:g} um is not in the table of {self.name}; "
@@ -146,7 +146,7 @@ class Table:
 
     def curve(self, name, l, finger, vds, vsb):
         """The figure over the VGS grid, interpolated in L, VDS and VSB."""
-        values = self._ratio(name)[:, self._finger(finger)]
+        values = self._ratio(name)[:, self.finger_index(finger)]
         logarithmic = self.scheme == "log"
         il, tl = self._bracket(self.l, l, "L")
         if logarithmic:

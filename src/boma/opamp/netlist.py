@@ -3,19 +3,14 @@ import sys
 from pathlib import Path
 
 from . import topology
+from .. import kit
 from ..files import write_atomic
 
 
 def _fet(device):
-    w, nf, diffusion = device.total_width, device.nf, topology.DIFFUSION_UM
-    finger = w / nf
-    drains, sources = (nf + 1) // 2, (nf + 2) // 2
     nets = device.nets
-    return (f"X{device.name} {nets['d']} {nets['g']} {nets['s']} {nets['b']} {device.model} "
-            f"l={device.l:g} w={w:g} nf={nf} "
-            f"ad={drains * finger * diffusion:.6g} as={sources * finger * diffusion:.6g} "
-            f"pd={2 * drains * (finger + diffusion):.6g} ps={2 * sources * (finger + diffusion):.6g} "
-            f"nrd={diffusion / w:.6g} nrs={diffusion / w:.6g} sa=0 sb=0 sd=0 mult=1")
+    return kit.fet(f"X{device.name}", nets["d"], nets["g"], nets["s"], nets["b"], device.model, device.l,
+                   device.total_width, device.nf)
 
 
 def lines(cell):

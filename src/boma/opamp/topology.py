@@ -14,7 +14,6 @@ MODELS = {
 }
 TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"), "mim": ("top", "bottom"),
              "res_high": ("p", "n", "b"), "res_xhigh": ("p", "n", "b")}
-DIFFUSION_UM = 0.29  # source and drain length of one finger, as the kit's symbols assume
 NFET_MIN_FINGER_UM = 0.42
 MIM_MIN_UM = 2.0
 RES_WIDTH_UM = 0.35
