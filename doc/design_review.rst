@@ -4,7 +4,8 @@ Design review
 The first landing contains the hand-sized shared op-amp (opamp_shared), its schematic
 generator, its testbenches, its Magic layout generator and its signoff configuration.
 The tables below hold every finding of the design review of the first plan, the three
-cases of a second review and the four findings of the review of the changed plan. Each row gives the fix we took and the test or run that covers
+cases of a second review, the four findings of the review of the changed plan and the
+seven findings of the review of the landed tables and loop. Each row gives the fix we took and the test or run that covers
 it. Where that part is not built yet, the row names its key in signoff/pending.
 
 First review
@@ -118,10 +119,15 @@ First review
      - Without a window an ideal loop measures 101.2 dB at -6 dBFS instead of 126.1 dB
      - high
      - Coherent sampling, a 7-term Blackman-Harris window, the main-lobe bins as the
-       signal, and the slope taken at -6 dBFS.
+       signal, and the slope taken at -6 dBFS. Correction: the review's 126.1 dB and 111 dB
+       came from the symmetric Hann and a narrow signal lobe. The reference loop at
+       -6 dBFS measures 54.2 dB with no window, 111 dB with the symmetric Hann, 131.0 dB
+       with the periodic Hann and 131.9 dB with the 7-term window, so only the rectangular
+       and the symmetric Hann windows fail.
      - tests/test_loop_checks.py: the rectangular window reads 54.2 dB and numpy's
        symmetric Hann 111.3 dB against 131.9 dB (run of 2026-12-23). The periodic Hann
-       reads 131.0 dB, a listed miss of the window test; the OSR 128 value misses the NTF
+       reads 131.0 dB, so test_hann_window_reads_below_blackman_harris, written from the
+       review's wrong figure, stays in as a listed miss; the OSR 128 value misses the NTF
        integral by 8.1 dB (``boma:check:sqnr_slope``).
 
 Second review
@@ -218,3 +224,69 @@ Review of the changed plan
      - tests/test_kit.py: the header at ss holds only the high resistor and capacitor files
        and at ff only the low ones, and a MIM capacitor measures 1.129 times its typical
        value at ss
+
+Review of the landed tables and loop
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix taken or reason for none
+     - Covered by
+   * - 17\. Finger count at the corners
+     - pfet_01v8_lvt at ff -40 C with 7 fingers of 4 um reads ID/W 8.7 % above a direct .op,
+       because the corner's threshold shift scales with the total width
+     - high
+     - Not built yet: the threshold shift against total width as a VGS offset.
+     - ``boma:lut:fingers``
+   * - 18\. Length grid and bin edges
+     - Between the grid lengths 0.35 and 0.5 um a lookup misses fT by 6.0 %
+     - medium
+     - Not built yet: length taken only from the table's lengths.
+     - ``boma:lut:length_grid``
+   * - 19\. Scaling on one record
+     - The plan's loop from an empty bit history reaches 0.589 V on stage 4 at -4 dBFS,
+       where the plan scaled to 0.500 V on one record
+     - medium
+     - As amended by finding 20.
+     - As finding 20. On the earlier plan's coefficients the set reaches 0.590, 0.556,
+       0.607 and 0.868 V at -4 dBFS (run of 2026-12-24, "Loop plan of the audio
+       modulator", "Steps and moves").
+   * - 20\. Stable amplitude from one record
+     - At the plan's -4 dBFS, 4 of 390 records run away, and the largest moves per slot
+       on bounded records are about twice those of the plan's record
+     - high
+     - The plan runs 390 records (DC of both signs and every odd in-band bin, from bit
+       histories +1, -1 and empty) on a 0.5 dB grid from the tone's run-away amplitude
+       down, finds the lowest amplitude at which any record runs away (-4 dBFS), scales
+       every stage to the set's largest peak 1 dB below it (-5 dBFS), and reads the
+       steps and moves from the same set there. The plan records the set, the counts,
+       the run-away amplitude and the back-off.
+     - tests/test_loop_records.py: the survey against the time loop record by record, a
+       set in which a record other than the first sets the peak (both orders), a single
+       record running away lowering the scaling amplitude (both orders), the walk down
+       and up the grid, and the committed plan's set (4 of 390 lost at -4 dBFS, none
+       below). Runs of 2026-12-24 in "Loop plan of the audio modulator".
+   * - 21\. Grid lines at the bin edges
+     - Lines at the bin edges leave finding 18's error inside the bins (5.7 % between 0.5
+       and 1.0 um)
+     - high
+     - Not built yet: table lengths dense enough to choose from, 0.35 to 0.5 um in
+       0.05 um steps at the short end.
+     - ``boma:lut:length_grid``
+   * - 22\. Budget of a width axis
+     - A total-width axis would cost about 20 times the sweep
+     - high
+     - No width axis: the threshold shift comes from a small table against total width.
+     - ``boma:lut:fingers``
+   * - 23\. Drain capacitance of many fingers
+     - One finger overstates the drain capacitance of 7 to 32 fingers by 50 to 67 % at
+       every corner
+     - medium
+     - Not built yet: junction capacitances stored apart and scaled by the drawn drain
+       and source areas.
+     - ``boma:lut:fingers``

@@ -438,3 +438,16 @@ def test_composed_deck_swaps_the_cell_and_inlines_includes():
     assert text.count(".subckt opamp_shared") == 1
     assert ".model swi sw" in text and ".param cs_i2=" in text
     assert re.search(r"^\.temp 27$", text, re.M) and not re.search(r"^\.lib\b", text, re.M)
+
+
+def test_cell_included_from_another_folder_is_swapped_too(tmp_path):
+    # a layout folder's copy of the cell must give way to the netlist under test, whatever the folder is called
+    (tmp_path / "layout").mkdir()
+    shutil.copy(CASES / "opamp_poles.spice", tmp_path / "layout/opamp_shared.spice")
+    deck = tmp_path / "benches/idd.sp"
+    deck.parent.mkdir()
+    deck.write_text((BENCHES / "idd.sp").read_text().replace(".include bias.inc", f".include {BENCHES / 'bias.inc'}")
+                    .replace("../../cells/opamp_shared.spice", "../layout/opamp_shared.spice"))
+    assert "../layout/opamp_shared.spice" in deck.read_text()
+    text = compose(deck, CASES / "opamp_poles.spice", TT)
+    assert len(re.findall(r"^\s*\.subckt\s+opamp_shared\b", text, re.I | re.M)) == 1

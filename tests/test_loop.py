@@ -169,14 +169,19 @@ def test_committed_plan_is_what_the_command_writes(tmp_path):
 
 # The NTF repeats to rounding. The sweep and the scaling come from a chaotic 1-bit loop, whose bits can part after a
 # last-digit difference in a BLAS product, so their figures are held to a tolerance instead (dB, V or relative).
+# Which record of the set sets a figure, at which sample, and how many records run away at each amplitude are
+# compared by type alone.
 SWEEP_TOLERANCE = {"sqnr_db": 1.0, "sndr_db": 1.0, "peak_sqnr_db": 1.0, "peak_sndr_db": 1.0,
                    "sqnr_db_at_minus6dbfs": 1.0, "swing_v": 0.01, "swing_v_at_minus6dbfs": 0.01,
-                   "largest_swing_v": 0.01}
+                   "largest_swing_v": 0.01, "v": 0.01}
 SCALED = {"coefficients", "cs_over_ci", "cdac_over_ci", "cres_over_ci"}
+CHAOTIC = {"record", "sample", "swing_record", "first_runaways", "runaway_records"}
 
 
 def _assert_close(fresh, committed, path, tolerance=None):
-    if isinstance(committed, dict):
+    if path.rsplit(".", 1)[-1] in CHAOTIC:
+        assert type(fresh) is type(committed), path
+    elif isinstance(committed, dict):
         assert isinstance(fresh, dict) and fresh.keys() == committed.keys(), path
         for key in committed:
             _assert_close(fresh[key], committed[key], f"{path}.{key}",
@@ -207,6 +212,16 @@ def test_api_plan_for_later_sharing():
 def test_bad_plan_input_is_refused(arguments, message):
     with pytest.raises(LoopError, match=message):
         plan(**arguments)
+
+
+def test_band_of_exactly_four_window_lobes_is_refused():
+    # 20 Hz to 20 kHz at 360 kHz and 512 points is bins 1 to 28, four lobes of the 7-term window
+    from boma.loop.plan import _band
+    with pytest.raises(LoopError, match="too few"):
+        _band(360e3, 512, 20e3)
+    with pytest.raises(LoopError, match="too few"):
+        plan(order=2, osr=9, points=512)
+    assert _band(360e3, 512, 20.5e3) == (1, 29, 9)
 
 
 def test_missing_plan_file(tmp_path):

@@ -48,6 +48,16 @@ def test_committed_deck_is_what_the_generator_writes():
     assert (ROOT / "benches/loop/audio4.sp").read_text() == text
 
 
+def test_deck_command_writes_the_committed_deck(tmp_path, capsys):
+    from boma.loop import deck as deck_module
+    output = tmp_path / "audio4.sp"
+    assert deck_module.main([str(AUDIO4), "-o", str(output)]) == 0
+    text, _ = deck(*load(AUDIO4), source=str(AUDIO4))
+    assert output.read_text() == text
+    assert deck_module.main([str(tmp_path / "none.json"), "-o", str(tmp_path / "none.sp")]) == 2
+    assert "does not exist" in capsys.readouterr().err and not (tmp_path / "none.sp").exists()
+
+
 def test_deck_follows_the_clock_plan_not_the_delay_table():
     # the network is built from switch windows only, so a delay table patched in the model cannot follow into it
     source = (ROOT / "src/boma/loop/deck.py").read_text()

@@ -24,56 +24,56 @@ s4 b3 osh ck1 0 swm
 ci4 a4 b4 1.000000e-12
 s5 a4 gsh ck2 0 swm
 s6 b4 osh ck2 0 swm
-cs1 s1t s1b 1.146919e-13
+cs1 s1t s1b 1.245957e-13
 s7 s1t in ck3 0 swm
 s8 s1b 0 ck3 0 swm
 s9 s1t 0 ck4 0 swm
 s10 s1b g1 ck4 0 swm
 eoshn oshn 0 osh 0 -1
-cr1 r1t r1b 4.099843e-16
+cr1 r1t r1b 4.132433e-16
 s11 r1t oshn ck0 0 swm
 s12 r1b 0 ck0 0 swm
 s13 r1t 0 ck4 0 swm
 s14 r1b g1 ck4 0 swm
-cd1 d1t d1b 1.146919e-13
+cd1 d1t d1b 1.245957e-13
 bd1 d1v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
 s15 d1t d1v ck4 0 swm
 s16 d1b g1 ck4 0 swm
 s17 d1t 0 ck3 0 swm
 s18 d1b 0 ck3 0 swm
-cs2 s2t s2b 1.698320e-13
+cs2 s2t s2b 1.684926e-13
 s19 s2t o1 ck4 0 swm
 s20 s2b 0 ck4 0 swm
 s21 s2t 0 ck0 0 swm
 s22 s2b gsh ck0 0 swm
-cd2 d2t d2b 1.665656e-13
+cd2 d2t d2b 1.795217e-13
 bd2 d2v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
 s23 d2t d2v ck0 0 swm
 s24 d2b gsh ck0 0 swm
 s25 d2t 0 ck5 0 swm
 s26 d2b 0 ck5 0 swm
-cs3 s3t s3b 3.600659e-13
+cs3 s3t s3b 3.617792e-13
 s27 s3t osh ck0 0 swm
 s28 s3b 0 ck0 0 swm
 s29 s3t 0 ck1 0 swm
 s30 s3b gsh ck1 0 swm
-cr3 r3t r3b 1.212509e-15
+cr3 r3t r3b 9.779695e-16
 s31 r3t oshn ck2 0 swm
 s32 r3b 0 ck2 0 swm
 s33 r3t 0 ck1 0 swm
 s34 r3b gsh ck1 0 swm
-cd3 d3t d3b 2.855012e-13
+cd3 d3t d3b 3.091727e-13
 bd3 d3v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
 s35 d3t d3v ck1 0 swm
 s36 d3b gsh ck1 0 swm
 s37 d3t 0 ck6 0 swm
 s38 d3b 0 ck6 0 swm
-cs4 s4t s4b 3.684024e-13
+cs4 s4t s4b 4.567538e-13
 s39 s4t osh ck1 0 swm
 s40 s4b 0 ck1 0 swm
 s41 s4t 0 ck2 0 swm
 s42 s4b gsh ck2 0 swm
-cd4 d4t d4b 2.341618e-13
+cd4 d4t d4b 3.143901e-13
 bd4 d4v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
 s43 d4t d4v ck2 0 swm
 s44 d4b gsh ck2 0 swm

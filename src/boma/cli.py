@@ -174,8 +174,13 @@ def _plan_report(data):
         resonator = "-" if stage["cres_over_ci"] is None else f"{stage['cres_over_ci']:.3e}"
         lines.append(f"{stage['stage']:>5}  {stage['cs_over_ci']:.4f}    {stage['cdac_over_ci']:.4f}    "
                      f"{resonator:<9} {stage['swing_v']:.3f}")
+    scaling = data["scaling"]
+    runaway = "no record runs away up to 0 dBFS" if scaling["runaway_dbfs"] is None else \
+        f"first run-away at {scaling['runaway_dbfs']:g} dBFS"
+    lines.append(f"{scaling['set']['records']} records: {runaway}, every record bounded up to "
+                 f"{sweep['max_stable_dbfs']:g} dBFS, scaled at {scaling['scaled_at_dbfs']:g} dBFS")
     lines.append(f"peak SQNR {sweep['peak_sqnr_db']:.1f} dB at {sweep['peak_at_dbfs']} dBFS "
-                 f"(-6 dBFS: {sweep['sqnr_db_at_minus6dbfs']:.1f} dB), stable up to {sweep['max_stable_dbfs']} dBFS")
+                 f"(-6 dBFS: {sweep['sqnr_db_at_minus6dbfs']:.1f} dB)")
     return "\n".join(lines)
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from ..files import write_atomic
-from . import spectrum
+from . import records, spectrum
 from .ntf import HINF, LoopError, inband_noise_power
-from .scale import peaks, scale_to, tone
+from .scale import peaks, rescale, tone
 from .sim import Loop
 from .topology import Coefficients, Timing, realise
 
@@ -17,7 +17,6 @@ BAND_LOW = 20.0  # Hz
 POINTS = 2 ** 16
 SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -16, -12, -10, -8, -7, -6, -5, -4, -3, -2, -1)
 TONE = 0.3  # test tone as a fraction of the band edge
-UNSTABLE = 100.0  # a state this many times the DAC level means the loop has run away
 VREF = 0.6  # V, differential DAC level, equal to the op-amp's peak differential output
 SWING = 0.5  # V, peak differential state after scaling
 RANGE = 0.6  # V, peak differential output of the op-amp (1.2 Vpp at 1.2 V)
@@ -54,7 +53,7 @@ def sweep(loop, amplitudes_dbfs, signal_bin, points, fs, bw):
     bits, states = loop.run(tone(amplitudes, signal_bin, points))
     figures = spectrum.analyse(bits, fs, signal_bin, band=(BAND_LOW, bw))
     found = peaks(states)
-    stable = np.max(found, axis=0) < UNSTABLE
+    stable = np.max(found, axis=0) < records.UNSTABLE
     return figures, found, stable, states
 
 
@@ -95,34 +94,63 @@ def plan(order=4, osr=128, bw=20e3, shared_from=2, hinf=HINF, points=POINTS, vre
 
     # NTF AND COEFFICIENTS
     raw, zeros, poles = realise(timing, osr, hinf)
-    figures, found, stable, _ = sweep(Loop(timing, raw), SWEEP_DBFS, signal_bin, points, fs, bw)
-    stable_top = stable_prefix(stable)[-1]
-    scale_dbfs = SWEEP_DBFS[stable_top]
+    _, _, stable, _ = sweep(Loop(timing, raw), SWEEP_DBFS, signal_bin, points, fs, bw)
+    ceiling = 0.0 if all(stable) else float(SWEEP_DBFS[stable_prefix(stable)[-1] + 1])
 
-    # SCALING
+    # SCALING ON THE RECORD SET
+    # The set's bits do not depend on the scaling, so the run-away search runs on the raw loop, and the set is run
+    # again at the scaling amplitude on the scaled loop, where moves between stages of different scale are read.
     target = swing / vref
-    coefficients = scale_to(timing, raw, 10 ** (scale_dbfs / 20), signal_bin, points, target)
+    record_set = records.record_set(first, last)
+    survey, lost, at = records.search(Loop(timing, raw), record_set, ceiling, points)
+    scale_dbfs = float(survey.amplitudes_dbfs[at])
+    found, _ = records.largest(survey, "peaks", at)
+    coefficients = rescale(raw, target / found)
     loop = Loop(timing, coefficients)
     radius = loop.check_stable()
+    scaled = records.survey(loop, record_set, [scale_dbfs], points, locate=True)
+    if scaled.runaway_count()[0]:
+        raise LoopError(f"{scaled.runaway_count()[0]} records run away on the scaled loop at {scale_dbfs:g} dBFS")
+    extremes = {name: records.largest(scaled, name, 0) for name in ("peaks", "steps", "moves", "moves_inverted")}
+
+    # SQNR SWEEP
     figures, found, stable, _ = sweep(loop, SWEEP_DBFS, signal_bin, points, fs, bw)
-    usable = stable_prefix(stable)
+    usable = [i for i in stable_prefix(stable) if SWEEP_DBFS[i] <= scale_dbfs]
+    if not usable:
+        raise LoopError(f"no amplitude of the SQNR sweep lies at or below the scaling amplitude {scale_dbfs:g} dBFS")
     best = peak_index(figures["sqnr_db"], usable)
     at_six = SWEEP_DBFS.index(-6)
     predicted = 10 * math.log10(0.125 / inband_noise_power(zeros, poles, osr))
 
     ts = 1 / fs
     slot = ts * timing.slot
+
+    def where(name, index):
+        values, chosen = extremes[name]
+        sample = getattr(scaled, name + "_at")[0, chosen[index], index] if name != "peaks" else None
+        return {"v": float(values[index] * vref), "record": record_set[chosen[index]].name,
+                **({} if sample is None else {"sample": int(sample)})}
+
     stages = []
     for row in timing.describe():
         k = row["stage"]
+        position = timing.shared.index(k) if k in timing.shared else None
         stages.append(dict(row, **{
             "cs_over_ci": coefficients.b if k == 1 else coefficients.c[k - 2],
             "cdac_over_ci": abs(coefficients.a[k - 1]),
             "dac_sign": 1 if coefficients.a[k - 1] >= 0 else -1,
             "cres_over_ci": coefficients.g.get(k),
-            "swing_v": float(found[k - 1, stable_top] * vref),
+            "swing_v": where("peaks", k - 1)["v"],
+            "swing_record": where("peaks", k - 1)["record"],
             "swing_v_at_minus6dbfs": float(found[k - 1, at_six] * vref),
+            "step": where("steps", k - 1),
+            "move": None if position is None else where("moves", position),
+            "move_inverted": None if position is None else where("moves_inverted", position),
         }))
+    counts = survey.runaway_count()
+    first_lost = [] if lost is None else [
+        {"record": record_set[i].name, "sample": int(survey.runaway[lost, i])}
+        for i in np.flatnonzero(~survey.bounded[lost])]
 
     return {
         "order": order, "osr": osr, "bw_hz": bw, "band_low_hz": BAND_LOW, "shared_from": shared_from,
@@ -149,7 +177,17 @@ def plan(order=4, osr=128, bw=20e3, shared_from=2, hinf=HINF, points=POINTS, vre
         "scaling": {
             "vref_v": vref, "swing_target_v": swing, "op_amp_range_v": RANGE,
             "margin_v": RANGE - swing, "scaled_at_dbfs": scale_dbfs,
-            "largest_swing_v": float(np.max(found[:, usable]) * vref),
+            "runaway_dbfs": None if lost is None else float(survey.amplitudes_dbfs[lost]),
+            "backoff_db": records.BACKOFF_DB,
+            "largest_swing_v": float(max(np.max(extremes["peaks"][0]), np.max(found[:, usable])) * vref),
+            "set": {
+                "inputs": f"DC of both signs and every odd bin from {first | 1} to {last - 1 + last % 2}",
+                "histories": list(records.HISTORIES), "records": len(record_set), "points": points,
+                "ceiling_dbfs": ceiling, "grid_db": records.GRID_DB,
+                "amplitude_dbfs": [float(x) for x in survey.amplitudes_dbfs],
+                "runaway_records": [int(x) for x in counts],
+                "first_runaways": first_lost,
+            },
         },
         "sweep": {
             "points": points, "window": "blackman_harris7", "signal_bin": signal_bin,
@@ -162,7 +200,7 @@ def plan(order=4, osr=128, bw=20e3, shared_from=2, hinf=HINF, points=POINTS, vre
             "peak_sndr_db": float(figures["sndr_db"][best]),
             "peak_at_dbfs": SWEEP_DBFS[best],
             "sqnr_db_at_minus6dbfs": float(figures["sqnr_db"][at_six]),
-            "max_stable_dbfs": SWEEP_DBFS[usable[-1]],
+            "max_stable_dbfs": float(survey.amplitudes_dbfs[0 if lost is None else lost + 1]),
         },
     }
 

@@ -1,7 +1,6 @@
 import numpy as np
 
 from .ntf import LoopError
-from .sim import Loop
 from .topology import Coefficients
 
 
@@ -26,13 +25,3 @@ def rescale(coefficients, factors):
     c = [coefficients.c[k] * factors[k + 1] / factors[k] for k in range(order - 1)]
     g = {stage: value * factors[stage - 1] / factors[stage] for stage, value in coefficients.g.items()}
     return Coefficients(a, coefficients.b * factors[0], c, g, coefficients.quantizer_gain / factors[-1])
-
-
-def scale_to(timing, coefficients, amplitude, signal_bin, points, target):
-    """Scale every stage so its peak at the given input equals target (in units of the DAC level)."""
-    loop = Loop(timing, coefficients)
-    _, states = loop.run(tone(amplitude, signal_bin, points)[:, 0])
-    found = peaks(states)
-    if not np.all(np.isfinite(found)) or np.max(found) > 1e3:
-        raise LoopError(f"the loop is not stable at the scaling amplitude {amplitude:g} (peaks {found})")
-    return rescale(coefficients, target / found)

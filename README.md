@@ -36,8 +36,10 @@ signoff/pending with their best figures.
 
 The loop plan (`boma-sizer loop`, or `boma.loop.plan(order=4, osr=128, bw=20e3,
 shared_from=2)` from Python) synthesises the NTF with optimised zeros, realises it for the
-clock plan's delays at any sharing, scales the swings to the op-amp's range and measures
-the SQNR with coherent FFTs. plans/audio4.json is the reference modulator's plan, and
+clock plan's delays at any sharing, scales the swings to the op-amp's range 1 dB below the
+first amplitude at which any record of a 390-record set runs away, reads each stage's
+largest step and each shared slot's largest move from the same set, and measures the SQNR
+with coherent FFTs. plans/audio4.json is the reference modulator's plan, and
 "Loop plan of the audio modulator" (doc/) gives its figures. Its own checks are the SQNR
 slope against OSR and a second simulation of the same ideal switched-capacitor network in
 ngspice (`boma-sizer loop --second-sim PLAN`), whose deck for plans/audio4.json is

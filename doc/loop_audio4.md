@@ -10,7 +10,8 @@ modulator is plans/audio4.json, written by
 boma-sizer loop --order 4 --osr 128 --bw 20e3 --shared-from 2 -o plans/audio4.json
 ```
 
-Every figure below comes from that plan or from the commands named with it, run on
+Every figure below comes from that plan or from the commands named with it. The plan, its
+scaling, the second simulation and the benchmark are runs of 2026-12-24, the rest of
 2026-12-23. A test holds the committed plan to what the command writes.
 
 ## Clock plan and difference equations
@@ -73,27 +74,74 @@ NTF has a pole at |z| >= 1 is refused. Without DAC capacitors into stages 3 and 
 ## Coefficients, capacitor ratios and swings
 
 The states are scaled so that every stage peaks at 0.5 V differential at the largest input
-that the loop still takes. The op-amp's range is 0.6 V peak differential (1.2 Vpp at
-1.2 V), so 0.1 V is kept as margin. The DAC level is 0.6 V differential, so full scale at
-the input is the op-amp's peak output. The quantizer reads only the sign of x4, and the
-scaling of stage 4 moves the linear model's quantizer gain to 2.373.
+that the plan takes. The op-amp's range is 0.6 V peak differential (1.2 Vpp at 1.2 V), so
+0.1 V is kept as margin. The DAC level is 0.6 V differential, so full scale at the input is
+the op-amp's peak output. The quantizer reads only the sign of x4, and the scaling of
+stage 4 moves the linear model's quantizer gain to 1.767.
 
-| stage | Cs/Ci | Cdac/Ci | Cres/Ci | swing at -4 dBFS | swing at -6 dBFS |
+| stage | Cs/Ci | Cdac/Ci | Cres/Ci | swing at -5 dBFS (set) | swing at -6 dBFS (tone) |
 |---|---|---|---|---|---|
-| 1 | 0.1147 (b) | 0.1147 | 4.100e-4 (from x2) | 0.500 V | 0.401 V |
-| 2 | 0.1698 | 0.1666 | | 0.500 V | 0.406 V |
-| 3 | 0.3601 | 0.2855 | 1.213e-3 (from x4) | 0.500 V | 0.423 V |
-| 4 | 0.3684 | 0.2342 | | 0.500 V | 0.301 V |
+| 1 | 0.1246 (b) | 0.1246 | 4.132e-4 (from x2) | 0.500 V | 0.436 V |
+| 2 | 0.1685 | 0.1795 | | 0.500 V | 0.438 V |
+| 3 | 0.3618 | 0.3092 | 9.780e-4 (from x4) | 0.500 V | 0.458 V |
+| 4 | 0.4568 | 0.3144 | | 0.500 V | 0.404 V |
 
-Every DAC coefficient is positive, so each DAC subtracts the bit. The scaling input is a
-coherent tone at 6.016 kHz (bin 77 of 2^16), and the loop runs away above -4 dBFS on it.
+Every DAC coefficient is positive, so each DAC subtracts the bit. The last column is the
+plan's test tone alone (6.016 kHz, bin 77 of 2^16), which sets no swing.
+
+### Scaling on a record set
+
+A 1-bit fourth-order loop near its largest input is chaotic, so the peak of one record is
+one draw (design review, findings 19 and 20). The plan therefore scales on a set of 390
+records of 2^16 samples: DC of both signs and a coherent sine in every odd bin from 1 to
+255, each started from a bit history of all +1, all -1 and an empty one. A record has run
+away once any state exceeds 100 times the DAC level. The set is run on a 0.5 dB grid that
+starts where the tone alone runs away (-3 dBFS) and walks down until it reaches 1 dB below
+the lowest amplitude at which any record runs away. Every stage is then scaled to the
+largest peak of the set at that amplitude, and the set is run again on the scaled loop to
+read the steps and moves below. The plan keeps the grid, the count of records lost at each
+amplitude, the records lost first and the back-off (`scaling.set`).
+
+| amplitude | -3.0 | -3.5 | -4.0 | -4.5 | -5.0 | -5.5 dBFS |
+|---|---|---|---|---|---|---|
+| records that run away | 383 | 180 | 4 | 0 | 0 | 0 |
+
+The first run-away amplitude is -4 dBFS (DC of both signs from an empty history, bin 3 from
++1 at sample 49,589 and bin 117 from -1 at sample 3,588), so the loop is scaled at -5 dBFS
+and every record stays bounded up to -4.5 dBFS. The earlier plan scaled at -4 dBFS on the
+tone alone from a history of +1.
+
+### Steps and moves
+
+The step of a stage is its output change over its own integration, |x_k[n] - x_k[n-1]|. The
+move of a shared slot is the shared op-amp's output change over that slot, from the
+previous slot's stage output to this stage's final value: |x2[n] - x4[n-1]|,
+|x3[n] - x2[n]| and |x4[n] - x3[n]| when the two stages have the same output polarity, and
+the magnitude of the sum when they are of opposite polarity. The largest of each over the
+bounded records, in V differential:
+
+| figure | this plan, set at -5 dBFS | earlier plan, its record at -4 dBFS | earlier plan, set at -4 dBFS |
+|---|---|---|---|
+| peak, stages 1 to 4 | 0.500, 0.500, 0.500, 0.500 | 0.500, 0.500, 0.500, 0.500 | 0.590, 0.556, 0.607, 0.868 |
+| step, stages 1 to 4 | 0.117, 0.192, 0.297, 0.417 | 0.112, 0.185, 0.285, 0.322 | 0.112, 0.200, 0.305, 0.357 |
+| move, slots of stages 2, 3, 4 | 0.394, 0.249, 0.258 | 0.363, 0.293, 0.220 | 0.699, 0.414, 0.603 |
+| move, opposite polarity | 0.923, 0.995, 0.962 | 0.865, 0.996, 0.946 | 1.145, 1.129, 1.361 |
+
+The earlier plan's coefficients reach 0.868 V on stage 4 over the set at its own -4 dBFS,
+0.37 V more than its one record showed. The moves of this plan come from
+records other than the one that sets each peak (bin 103 from +1, DC from +1 and bin 165
+from an empty history), and each one's record and sample are kept in the plan, so a bench
+can rebuild the slot's start state. The earlier columns come from a one-off run of
+`boma.loop.records.survey` with the earlier plan's coefficients (run of 2026-12-24).
 
 ## SQNR
 
 The output is analysed with a coherent FFT of 2^16 points and a 7-term Blackman-Harris
 window. The signal is the tone's main lobe (±7 bins) and the noise is every other bin from
 20 Hz to 20 kHz, leaving out the main lobes of harmonics 2 to 5. The sweep in the plan runs
-20 amplitudes from -100 to -1 dBFS at once and peaks at 131.9 dB at -6 dBFS.
+20 amplitudes from -100 to -1 dBFS at once, and the peak is taken up to the scaling
+amplitude. It peaks at 131.9 dB at -6 dBFS, as before, because scaling does not change
+the bits.
 
 ![Output spectrum at -6 dBFS](loop_audio4_spectrum.png)
 
@@ -155,9 +203,9 @@ committed deck benches/loop/audio4.sp is the generator's output for plans/audio4
 
 | --shared-from | one period, worst | bits alone, worst (stage 4) | largest state |
 |---|---|---|---|
-| 2 | 0.052 uV | 2.78 mV (0.56 %) | 0.382 V |
-| 3 | 0.039 uV | 2.09 mV (0.42 %) | 0.406 V |
-| 4 | 0.027 uV | 2.19 mV (0.44 %) | 0.382 V |
+| 2 | 0.044 uV | 3.79 mV (0.76 %) | 0.415 V |
+| 3 | 0.035 uV | 3.39 mV (0.68 %) | 0.419 V |
+| 4 | 0.035 uV | 2.77 mV (0.55 %) | 0.408 V |
 
 The planted fault tests/faults/loop_delay.patch makes stage 3 of the numpy loop take stage 2's
 result of the previous period. On plans/audio4.json it moves stage 3 by 59.4 mV in one
@@ -166,12 +214,15 @@ so the command exits 1.
 
 ## Benchmark
 
-The plan's sweep of 20 amplitudes x 2^16 samples, timed by
-`python -m boma.loop.benchmark plans/audio4.json` on one core (taskset -c 6, 2026-12-23):
+The plan's sweep of 20 amplitudes x 2^16 samples and its scaling on the record set, timed by
+`python -m boma.loop.benchmark plans/audio4.json` on one core (taskset -c 6, 2026-12-24):
 
 | run | time |
 |---|---|
-| all amplitudes at once | 0.85 s |
-| one amplitude at a time | 15.37 s |
+| sweep, all amplitudes at once | 0.84 s |
+| sweep, one amplitude at a time | 16.05 s |
+| record set, search over 6 amplitudes (2,340 records) | 7.20 s |
+| record set at the scaling amplitude, with the sample of every largest step and move | 3.19 s |
 
-Both give the same bits. The budget is 10 s for the sweep.
+Both sweeps give the same bits. The budget is 10 s for the sweep. `boma-sizer loop` takes
+about 11 s in all for the reference modulator.
