@@ -140,7 +140,8 @@ def survey(loop, records, amplitudes_dbfs, points, locate=False):
         np.abs(move, out=move)
         _largest(inverted, inverted_at, move, n)
 
-        # A run-away state grows as a power of n, so it stays finite over any record; its figures are void.
+        # A record that ran away runs on, because its states grow about as a power of n and stay far from
+        # overflow within a record; its figures are void.
         lost = (work.max(axis=0) > UNSTABLE) & (runaway < 0)
         if lost.any():
             runaway[lost] = n
