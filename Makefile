@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 SIZES := cells/opamp_shared.sizes.toml
 
-.PHONY: install cells schematic layout lut luttt lutplots lutbench plan loopdeck secondsim plots prelayout signoff pending test demo ci
+.PHONY: install cells schematic layout lut lutci lutcheck lutplots lutbench plan loopdeck secondsim plots prelayout signoff pending test demo ci
 
 install:
 	$(BASE_PYTHON) -m venv .venv
@@ -29,9 +29,15 @@ layout:
 lut:
 	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners tt ss ff --temps -40 27 85
 
-# the slice that the tests read
-luttt:
+# the slice that the tests read: tt 27 C, and the review's corner points (pfet ff -40 C, nfet ss 27 C)
+lutci:
 	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners tt --temps 27
+	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices pfet_01v8_lvt --corners ff --temps -40
+	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt --corners ss --temps 27
+
+# the tables against direct operating points at every corner and temperature; needs make lut
+lutcheck:
+	$(PYTHON) -m boma.gmid.check --tables build/lut --corners tt ss ff --temps -40 27 85
 
 lutplots:
 	$(PYTHON) doc/figures/lut.py --tables build/lut
@@ -75,7 +81,7 @@ demo:
 	$(MAKE) signoff
 
 ci:
-	$(MAKE) luttt
+	$(MAKE) lutci
 	$(MAKE) test
 	$(MAKE) cells
 	$(MAKE) layout

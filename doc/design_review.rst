@@ -241,13 +241,20 @@ Review of the landed tables and loop
      - pfet_01v8_lvt at ff -40 C with 7 fingers of 4 um reads ID/W 8.7 % above a direct .op,
        because the corner's threshold shift scales with the total width
      - high
-     - Not built yet: the threshold shift against total width as a VGS offset.
-     - ``boma:lut:fingers``
+     - Every lookup names the finger count. Each table holds the threshold of 1 to 64
+       fingers for every length and finger width (read linearly in 1/nf), and a lookup
+       reads one finger at VGS less the shift. A current factor from the same sweep takes
+       the mobility's part, which the shift alone leaves at up to 3.1 % on 0.7 um fingers.
+     - tests/test_lut.py: the review's two points (now 0.00 and 0.01 % in ID/W) and 24
+       drawn multi-finger points at tt, ss and ff; tests/test_gmid_table.py: the shift, the
+       factor and the count read between the table's counts. ``make lutcheck`` at all nine
+       corner and temperature points: worst 0.70 % over 216 points ("gm/ID tables",
+       "Checks", run of 2026-12-24).
    * - 18\. Length grid and bin edges
      - Between the grid lengths 0.35 and 0.5 um a lookup misses fT by 6.0 %
      - medium
-     - Not built yet: length taken only from the table's lengths.
-     - ``boma:lut:length_grid``
+     - Length is discrete, as amended by finding 21.
+     - As finding 21.
    * - 19\. Scaling on one record
      - The plan's loop from an empty bit history reaches 0.589 V on stage 4 at -4 dBFS,
        where the plan scaled to 0.500 V on one record
@@ -275,18 +282,39 @@ Review of the landed tables and loop
      - Lines at the bin edges leave finding 18's error inside the bins (5.7 % between 0.5
        and 1.0 um)
      - high
-     - Not built yet: table lengths dense enough to choose from, 0.35 to 0.5 um in
-       0.05 um steps at the short end.
-     - ``boma:lut:length_grid``
+     - The tables hold 0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.85, 1, 1.4, 2, 2.8 and 4 um, and a
+       lookup at another L is refused with the lengths listed. The lines at 0.6 and 0.85 um
+       come from the steps in fT and pfet gm/gds between 0.5 and 1 um ("gm/ID tables",
+       "Lengths").
+     - tests/test_gmid_table.py (lengths just off a line refused, with the list);
+       tests/test_lut.py (the review's lengths 0.411, 0.368 and 3.508 um refused, and the
+       points at the nearest lines within 0.2 %)
    * - 22\. Budget of a width axis
      - A total-width axis would cost about 20 times the sweep
      - high
-     - No width axis: the threshold shift comes from a small table against total width.
-     - ``boma:lut:fingers``
+     - No width axis. One sweep of all counts side by side (the finger deck, 2.7 s alone)
+       per table; the 18 tables took 68.2 s on 8 cores against 80.8 s before, with 12
+       lengths instead of 8 ("gm/ID tables", "Budget", runs of 2026-12-24).
+     - As finding 17
    * - 23\. Drain capacitance of many fingers
      - One finger overstates the drain capacitance of 7 to 32 fingers by 50 to 67 % at
        every corner
      - medium
-     - Not built yet: junction capacitances stored apart and scaled by the drawn drain
-       and source areas.
-     - ``boma:lut:fingers``
+     - The grid stores the intrinsic cdd and the junctions of one finger apart. A bulk sweep
+       of one and three fingers gives the junction per finger against the reverse bias, and
+       the lookup scales the grid's junctions by the share of fingers that own a drain or
+       source strip, at VDS + VSB and at VSB.
+     - tests/test_gmid_table.py (the share at one, two and three fingers, the voltage of each
+       junction in both orders); the drain capacitance is a figure of the corner check
+       (worst 0.09 %), and at
+       32 fingers of 4 um at ff -40 C one finger times 32 reads 69.4 % high where the table
+       reads 0.00 % ("gm/ID tables", "Several fingers")
+
+The second random fault draw (seed 27719) left two survivors in the table code. With the
+strict rise of the grid's lengths turned into a plain one, ``--lengths 1 1`` built a table
+that every lookup refused, because the tests tried only a falling axis. tests/test_lut.py
+now gives repeated lengths to the command and to the grid, and on that change, applied to a
+copy, 4 of its cases fail. With the check's test of the .op figures taken on the largest
+figure in place of the least, gds = 0 ended in a bare division error and gds < 0 passed.
+The test now feeds zero and a negative value of each of ID, gm, gds, cgg and cdd, and all 10
+cases fail on that change (runs of 2026-12-24).

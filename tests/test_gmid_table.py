@@ -1,9 +1,12 @@
 import json
+import os
+import stat
 import zipfile
 
 import numpy as np
 import pytest
 
+from boma import cli
 from boma.gmid import GridError, Table, TableError
 
 L = np.array([0.5, 1.0, 2.0])
@@ -11,41 +14,67 @@ FINGER = np.array([0.7, 2.0])
 VGS = np.round(np.arange(0, 1.2001, 0.1), 6)
 VDS = np.array([0.1, 0.6, 1.2])
 VSB = np.array([0.0, 0.3])
+COUNTS = np.array([1.0, 2.0, 4.0])
+JUNCTION = np.round(np.arange(0, 1.5001, 0.1), 6)
 
 
-def _table(id_of=None, scheme="linear"):
+def _fingers(vgs=VGS, threshold=(0.5, 0.5, 0.5), current=(1.0, 1.0, 1.0), drain=(2e-15, 1.5e-15),
+             source=(2e-15, 1.5e-15)):
+    """Finger arrays of a table: the threshold and current factor per count, and junction capacitances per
+    finger of one and three fingers that fall with the junction voltage as 1 / (1 + V)."""
+    shape = (len(L), len(FINGER))
+    arrays = {"counts": COUNTS.copy(), "junction": JUNCTION.copy(),
+              "threshold": np.broadcast_to(np.array(threshold, float), shape + (len(COUNTS),)).copy(),
+              "current": np.broadcast_to(np.array(current, float)[:, None], shape + (len(COUNTS), len(vgs))).copy()}
+    for name, pair in (("junction_drain", drain), ("junction_source", source)):
+        arrays[name] = np.broadcast_to(np.array(pair)[:, None] / (1 + JUNCTION), shape + (2, len(JUNCTION))).copy()
+    return arrays
+
+
+def _table(id_of=None, scheme="linear", vds=VDS, vsb=VSB, **fingers):
     """A table whose raw quantities are linear in every axis, so linear interpolation is exact."""
-    l, finger, vgs, vds, vsb = np.meshgrid(L, FINGER, VGS, VDS, VSB, indexing="ij")
-    data = {name: np.ones(l.shape) for name in ("gmb", "cgs", "cgd", "cdd", "vth", "vdsat", "sth", "sfl")}
-    data["id"] = id_of(l, finger, vgs, vds, vsb) if id_of else 1e-6 * finger * (1 + vgs) * (1 + 0.1 * vds) / l
-    data["gm"] = 1e-5 * (2 - vgs) + 1e-6 * l + 1e-6 * vsb
-    data["gds"] = 1e-7 * (1 + vds + l)
+    l, finger, vgs, vds_, vsb_ = np.meshgrid(L, FINGER, VGS, vds, vsb, indexing="ij")
+    data = {name: np.ones(l.shape) for name in ("gmb", "cgs", "cgd", "cdd_intrinsic", "vth", "vdsat", "sth", "sfl")}
+    data["cjd"] = 2e-15 / (1 + vds_ + vsb_)
+    data["cjs"] = 2e-15 / (1 + vsb_)
+    data["id"] = id_of(l, finger, vgs, vds_, vsb_) if id_of else 1e-6 * finger * (1 + vgs) * (1 + 0.1 * vds_) / l
+    data["gm"] = 1e-5 * (2 - vgs) + 1e-6 * l + 1e-6 * vsb_
+    data["gds"] = 1e-7 * (1 + vds_ + l)
     data["cgg"] = 1e-15 * (1 + l + vgs)
-    data["vdsat"] = 0.1 + 0.2 * vgs - 0.05 * vsb
-    return Table("nfet_01v8_lvt", "tt", 27.0, 1.2, L, FINGER, VGS, VDS, VSB, data, scheme=scheme)
+    data["vdsat"] = 0.1 + 0.2 * vgs - 0.05 * vsb_
+    data["vth"] = 0.4 + 0.1 * vsb_
+    data["cdd_intrinsic"] = 1e-16 * (1 + vgs)
+    return Table("nfet_01v8_lvt", "tt", 27.0, 1.2, L, FINGER, VGS, np.array(vds, float), np.array(vsb, float), data,
+                 _fingers(**fingers), scheme=scheme)
 
 
 def test_vgs_lookup_interpolates_inside_the_grid():
     table = _table()
     # vdsat is linear in every axis, so the interpolation is exact off the grid
-    assert table.look("vdsat", 0.75, 2.0, 0.35, 0.15, vgs=0.55) == pytest.approx(0.1 + 0.2 * 0.55 - 0.05 * 0.15)
-    assert table.look("vgs", 0.75, 2.0, 0.35, 0.15, vgs=0.55) == pytest.approx(0.55)
+    assert table.look("vdsat", 1.0, 2.0, 1, 0.35, 0.15, vgs=0.55) == pytest.approx(0.1 + 0.2 * 0.55 - 0.05 * 0.15)
+    assert table.look("vgs", 1.0, 2.0, 1, 0.35, 0.15, vgs=0.55) == pytest.approx(0.55)
     # gm/gds is interpolated as a ratio on the grid, as the starter kit does
     gm = 1e-5 * (2 - 0.5) + 1e-6 * 1.0
-    assert table.look("gm_gds", 1.0, 0.7, 0.6, 0.0, vgs=0.5) == pytest.approx(gm / (1e-7 * 2.6))
+    assert table.look("gm_gds", 1.0, 0.7, 1, 0.6, 0.0, vgs=0.5) == pytest.approx(gm / (1e-7 * 2.6))
 
 
 def test_id_per_width_divides_by_the_finger_width():
     table = _table()
-    assert table.look("id_w", 1.0, 0.7, 0.6, 0.0, vgs=0.5) == pytest.approx(1e-6 * 1.5 * 1.06)
-    assert table.look("ft", 1.0, 0.7, 0.6, 0.0, vgs=0.5) == pytest.approx(
+    assert table.look("id_w", 1.0, 0.7, 1, 0.6, 0.0, vgs=0.5) == pytest.approx(1e-6 * 1.5 * 1.06)
+    assert table.look("ft", 1.0, 0.7, 1, 0.6, 0.0, vgs=0.5) == pytest.approx(
         (1e-5 * 1.5 + 1e-6) / (2 * np.pi * 1e-15 * 2.5))
 
 
+@pytest.mark.parametrize("length", [0.75, 0.999, 1.001, 2.5])
+def test_a_length_that_is_not_in_the_table_is_refused_with_the_lengths_listed(length):
+    with pytest.raises(GridError, match=rf"L {length:g} um is not a length of the table.*never interpolated in L; "
+                                        r"choose one of 0.5, 1, 2 um"):
+        _table().look("gm_id", length, 2.0, 1, 0.6, 0.0, vgs=0.5)
+
+
 @pytest.mark.parametrize("axis, arguments", [
-    ("L", (0.49, 2.0, 0.6, 0.0)), ("L", (2.01, 2.0, 0.6, 0.0)),
-    ("VDS", (1.0, 2.0, 0.099, 0.0)), ("VDS", (1.0, 2.0, 1.201, 0.0)),
-    ("VSB", (1.0, 2.0, 0.6, -0.001)), ("VSB", (1.0, 2.0, 0.6, 0.301)),
+    ("VDS", (1.0, 2.0, 1, 0.099, 0.0)), ("VDS", (1.0, 2.0, 1, 1.201, 0.0)),
+    ("VSB", (1.0, 2.0, 1, 0.6, -0.001)), ("VSB", (1.0, 2.0, 1, 0.6, 0.301)),
 ])
 def test_a_query_just_past_each_end_is_refused(axis, arguments):
     with pytest.raises(GridError, match=rf"^{axis} = .* outside the grid.*never extrapolated"):
@@ -55,30 +84,30 @@ def test_a_query_just_past_each_end_is_refused(axis, arguments):
 @pytest.mark.parametrize("vgs", [-0.001, 1.201])
 def test_a_gate_voltage_past_the_grid_is_refused(vgs):
     with pytest.raises(GridError, match="VGS = .* outside the grid"):
-        _table().look("gm_id", 1.0, 2.0, 0.6, 0.0, vgs=vgs)
+        _table().look("gm_id", 1.0, 2.0, 1, 0.6, 0.0, vgs=vgs)
 
 
 def test_the_ends_of_the_grid_are_inside():
     table = _table()
-    assert table.look("vdsat", 2.0, 2.0, 1.2, 0.3, vgs=1.2) == pytest.approx(0.1 + 0.24 - 0.015)
-    assert table.look("vdsat", 0.5, 0.7, 0.1, 0.0, vgs=0.0) == pytest.approx(0.1)
+    assert table.look("vdsat", 2.0, 2.0, 1, 1.2, 0.3, vgs=1.2) == pytest.approx(0.1 + 0.24 - 0.015)
+    assert table.look("vdsat", 0.5, 0.7, 1, 0.1, 0.0, vgs=0.0) == pytest.approx(0.1)
 
 
 def test_a_finger_width_between_bins_is_refused():
     with pytest.raises(GridError, match=r"finger width 1 um is not in the table.*0.7, 2 um"):
-        _table().look("gm_id", 1.0, 1.0, 0.6, 0.0, vgs=0.5)
+        _table().look("gm_id", 1.0, 1.0, 1, 0.6, 0.0, vgs=0.5)
 
 
 def test_an_unknown_figure_is_refused():
     with pytest.raises(TableError, match="unknown figure 'gm_nokit'"):
-        _table().look("gm_nokit", 1.0, 2.0, 0.6, 0.0, vgs=0.5)
+        _table().look("gm_nokit", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.5)
 
 
 def test_one_bias_must_be_given():
     with pytest.raises(TableError, match="exactly one"):
-        _table().look("gm_id", 1.0, 2.0, 0.6, 0.0)
+        _table().look("gm_id", 1.0, 2.0, 1, 0.6, 0.0)
     with pytest.raises(TableError, match="exactly one"):
-        _table().look("gm_id", 1.0, 2.0, 0.6, 0.0, vgs=0.5, gm_id=10)
+        _table().look("gm_id", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.5, gm_id=10)
 
 
 def _peaked(peak_vgs):
@@ -95,54 +124,63 @@ def test_gm_id_lookup_reads_the_branch_above_the_peak(peak_vgs):
     table = _peaked(peak_vgs)
     # gm/ID = 1/(0.05 + vgs - peak) on the strong side: 4 /V on the grid point 0.2 V above the peak, and 5 /V
     # between the points 0.1 and 0.2 V above it, where gm/ID is 6.67 and 4 /V
-    assert table.vgs_at(4.0, 1.0, 2.0, 0.6, 0.0) == pytest.approx(peak_vgs + 0.2)
+    assert table.vgs_at(4.0, 1.0, 2.0, 1, 0.6, 0.0) == pytest.approx(peak_vgs + 0.2)
     between = 0.1 + (1 / 0.15 - 5) / (1 / 0.15 - 4) * 0.1
-    assert table.vgs_at(5.0, 1.0, 2.0, 0.6, 0.0) == pytest.approx(peak_vgs + between)
-    assert table.look("gm_id", 1.0, 2.0, 0.6, 0.0, gm_id=5.0) == pytest.approx(5.0)
+    assert table.vgs_at(5.0, 1.0, 2.0, 1, 0.6, 0.0) == pytest.approx(peak_vgs + between)
+    assert table.look("gm_id", 1.0, 2.0, 1, 0.6, 0.0, gm_id=5.0) == pytest.approx(5.0)
 
 
 def test_gm_id_above_the_peak_is_refused():
     with pytest.raises(GridError, match="above the largest value, 20"):
-        _peaked(0.3).vgs_at(20.5, 1.0, 2.0, 0.6, 0.0)
+        _peaked(0.3).vgs_at(20.5, 1.0, 2.0, 1, 0.6, 0.0)
 
 
 def test_gm_id_below_the_strongest_inversion_is_refused():
     with pytest.raises(GridError, match="below the smallest value on the grid"):
-        _peaked(0.3).vgs_at(0.5, 1.0, 2.0, 0.6, 0.0)
+        _peaked(0.3).vgs_at(0.5, 1.0, 2.0, 1, 0.6, 0.0)
 
 
 def test_gm_id_where_no_current_flows_is_refused():
     table = _peaked(0.3)
     table.data["id"][:, :, :, 0, :] = 0.0
     with pytest.raises(GridError, match="not defined at VDS"):
-        table.vgs_at(5.0, 1.0, 2.0, 0.1, 0.0)
+        table.vgs_at(5.0, 1.0, 2.0, 1, 0.1, 0.0)
 
 
-def _power_law():
-    """ID per width falls as 1/L and rises tenfold per 0.1 V of VGS, as in weak inversion."""
+# LOGARITHMIC INTERPOLATION
+VDS_FINE = np.round(np.arange(0.1, 1.2001, 0.1), 6)
+VSB_FINE = np.array([0.0, 0.1, 0.2, 0.3])
+
+
+def _exponential(scheme="log"):
+    """ID whose logarithm is linear in VGS (ten times per 0.1 V, as in weak inversion) and in VDS and quadratic in
+    VSB, so that a cubic through four points of its logarithm is exact."""
     def id_of(l, finger, vgs, vds, vsb):
-        return 1e-9 * finger * 10 ** (vgs / 0.1) / l
-    return _table(id_of, scheme="log")
+        return 1e-9 * finger * 10 ** (vgs / 0.1) * np.exp(0.2 * vds - vsb ** 2) / l
+    return _table(id_of, scheme=scheme, vds=VDS_FINE, vsb=VSB_FINE)
 
 
-def test_log_interpolation_follows_a_power_law_in_l_and_an_exponential_in_vgs():
-    table = _power_law()
-    assert table.look("id_w", 0.7, 2.0, 0.6, 0.0, vgs=0.45) == pytest.approx(1e-9 * 10 ** 4.5 / 0.7, rel=1e-9)
+def _exact(vgs, vds, vsb):
+    return 1e-9 * 10 ** (vgs / 0.1) * np.exp(0.2 * vds - vsb ** 2)
+
+
+def test_log_interpolation_follows_an_exponential_in_every_axis():
+    table = _exponential()
+    assert table.look("id_w", 1.0, 2.0, 1, 0.63, 0.21, vgs=0.45) == pytest.approx(_exact(0.45, 0.63, 0.21), rel=1e-9)
 
 
 def test_linear_interpolation_misses_the_same_point():
-    table = _power_law()
-    table.scheme = "linear"
-    # ID/W at VGS 0.45 V comes out halfway between 1e-5 and 1e-4, far above the true 3.2e-5
-    assert table.look("id_w", 1.0, 2.0, 0.6, 0.0, vgs=0.45) == pytest.approx(5.5e-5, rel=1e-9)
+    table = _exponential("linear")
+    # ID/W at VGS 0.45 V comes out halfway between the neighbours, far above the true value
+    assert table.look("id_w", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.45) == pytest.approx(
+        0.5 * (_exact(0.4, 0.6, 0.0) + _exact(0.5, 0.6, 0.0)), rel=1e-9)
 
 
 def test_log_interpolation_falls_back_to_linear_where_a_value_is_zero():
-    table = _power_law()
-    table.data["id"][:, :, :, 0, :] = 0.0
-    table._ratios.clear()
-    value = table.look("id_w", 1.0, 2.0, 0.35, 0.0, vgs=0.5)
-    assert value == pytest.approx(0.5 * 1e-9 * 10 ** 5, rel=1e-9)
+    table = _exponential()
+    table.data["id"][:, :, 5, :, :] = 0.0
+    value = table.look("id_w", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.45)
+    assert value == pytest.approx(0.5 * _exact(0.4, 0.6, 0.0), rel=1e-9)
 
 
 def test_an_unknown_interpolation_is_refused():
@@ -151,13 +189,96 @@ def test_an_unknown_interpolation_is_refused():
         table.check()
 
 
+# SEVERAL FINGERS
+def _shifted():
+    """Thresholds 0.5, 0.51 and 0.515 V at 1, 2 and 4 fingers, and a current factor of 1.02 and 1.03."""
+    return _table(threshold=(0.5, 0.51, 0.515), current=(1.0, 1.02, 1.03))
+
+
+def test_several_fingers_read_one_finger_at_the_shifted_gate_voltage():
+    table = _shifted()
+    one = _table()
+    assert table.shift(1.0, 2.0, 4) == pytest.approx(0.015)
+    for name in ("gm_id", "gm_gds", "vdsat"):
+        assert table.look(name, 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(
+            one.look(name, 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635)), name
+    assert table.look("vth", 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(0.415)
+
+
+def test_the_current_factor_scales_the_currents_of_the_whole_device():
+    table = _shifted()
+    one = _table()
+    assert table.look("id", 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(
+        4 * 1.03 * one.look("id", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635))
+    assert table.look("id_w", 1.0, 2.0, 2, 0.6, 0.0, vgs=0.65) == pytest.approx(
+        1.02 * one.look("id_w", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.64))
+    assert table.look("cgg", 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(
+        4 * one.look("cgg", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635))
+
+
+def test_a_gm_id_query_gives_the_gate_voltage_of_the_drawn_device():
+    table, one = _shifted(), _table()
+    assert table.vgs_at(8.0, 1.0, 2.0, 4, 0.6, 0.0) == pytest.approx(one.vgs_at(8.0, 1.0, 2.0, 1, 0.6, 0.0) + 0.015)
+
+
+def test_a_count_between_the_table_counts_is_read_in_one_over_the_width():
+    # 1/3 lies two thirds of the way from 1/2 to 1/4
+    assert _shifted().shift(1.0, 2.0, 3) == pytest.approx(0.01 + 0.005 * 2 / 3)
+
+
+@pytest.mark.parametrize("count, message", [(5, "5 fingers is past the threshold table"), (0, "whole number from 1"),
+                                            (2.5, "whole number from 1"), (True, "whole number from 1")])
+def test_a_finger_count_off_the_table_is_refused(count, message):
+    with pytest.raises(GridError, match=message):
+        _shifted().look("id", 1.0, 2.0, count, 0.6, 0.0, vgs=0.6)
+
+
+def test_junctions_follow_the_share_of_fingers_that_own_a_strip():
+    table = _table()
+    # 2 fF per finger at one finger and 1.5 fF at three; two fingers own one drain strip and two source strips
+    assert table.strips(1.0, 2.0, 1, 0.1, 0.0) == pytest.approx({"cjd": 1.0, "cjs": 1.0})
+    assert table.strips(1.0, 2.0, 3, 0.1, 0.0) == pytest.approx({"cjd": 0.75, "cjs": 0.75})
+    assert table.strips(1.0, 2.0, 2, 0.1, 0.0) == pytest.approx({"cjd": (2 + 1.5 * (1.5 - 2)) / 2, "cjs": 1.0})
+    assert table.look("cjd", 1.0, 2.0, 2, 0.1, 0.0, vgs=0.5) == pytest.approx(2 * 0.625 * 2e-15 / 1.1)
+    assert table.look("cjs", 1.0, 2.0, 3, 0.1, 0.0, vgs=0.5) == pytest.approx(3 * 0.75 * 2e-15)
+
+
+@pytest.mark.parametrize("vds, vsb", [(0.6, 0.3), (0.3, 0.1)])
+def test_the_drain_junction_sees_vds_plus_vsb_and_the_source_vsb(vds, vsb):
+    # per finger of three, the ratio to one finger is 0.75 at every voltage; a table whose three-finger values
+    # fall faster with the voltage shows which voltage each junction is read at
+    table = _table(drain=(2e-15, 1.5e-15), source=(2e-15, 1.5e-15))
+    table.fingers["junction_drain"][:, :, 1] *= 1 / (1 + table.fingers["junction"])
+    table.fingers["junction_source"][:, :, 1] *= 1 / (1 + table.fingers["junction"])
+    ratios = table.strips(1.0, 2.0, 3, vds, vsb)
+    assert ratios["cjd"] == pytest.approx(0.75 / (1 + vds + vsb)) and ratios["cjs"] == pytest.approx(0.75 / (1 + vsb))
+
+
+def test_the_drain_capacitance_is_the_intrinsic_part_and_the_junction():
+    table = _table()
+    drain = table.look("cjd", 1.0, 2.0, 3, 0.6, 0.0, vgs=0.5)
+    assert drain == pytest.approx(3 * 0.75 * 2e-15 / 1.6)
+    assert table.look("cdd", 1.0, 2.0, 3, 0.6, 0.0, vgs=0.5) == pytest.approx(3 * 1.5e-16 + drain)
+
+
 # FILES
 def test_a_written_table_loads_back(tmp_path):
-    path = _table().write(tmp_path / "t.npz")
+    path = _shifted().write(tmp_path / "t.npz")
     loaded = Table.load(path, scheme="linear")
     assert loaded.shape == (3, 2, 13, 3, 2)
-    assert loaded.look("vdsat", 0.75, 2.0, 0.35, 0.15, vgs=0.55) == pytest.approx(0.1 + 0.11 - 0.0075, rel=1e-6)
+    assert loaded.look("vdsat", 1.0, 2.0, 1, 0.35, 0.15, vgs=0.55) == pytest.approx(0.1 + 0.11 - 0.0075, rel=1e-6)
+    assert loaded.shift(1.0, 2.0, 4) == pytest.approx(0.015)
     assert [p.name for p in tmp_path.iterdir()] == ["t.npz"]
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)])
+def test_a_table_is_written_with_the_users_umask(tmp_path, mask, mode):
+    previous = os.umask(mask)
+    try:
+        path = _table().write(tmp_path / "t.npz")
+    finally:
+        os.umask(previous)
+    assert stat.S_IMODE(path.stat().st_mode) == mode
 
 
 def test_a_missing_table_is_named(tmp_path):
@@ -180,10 +301,23 @@ def _rewrite(path, drop=(), **changes):
     np.savez(path, **contents)
 
 
+def _meta(**changes):
+    meta = {"format": "boma-gmid-table 2", "device": "nfet_01v8_lvt", "process": "tt", "temp": 27.0, "vdd": 1.2}
+    meta.update(changes)
+    return np.array(json.dumps(meta))
+
+
 def test_a_table_without_a_quantity_is_refused(tmp_path):
     path = _table().write(tmp_path / "t.npz")
     _rewrite(path, drop=("sfl",))
     with pytest.raises(TableError, match="lacks sfl"):
+        Table.load(path)
+
+
+def test_a_table_without_its_finger_arrays_is_refused(tmp_path):
+    path = _table().write(tmp_path / "t.npz")
+    _rewrite(path, drop=("threshold", "junction_source"))
+    with pytest.raises(TableError, match="lacks threshold, junction_source"):
         Table.load(path)
 
 
@@ -201,6 +335,54 @@ def test_another_format_is_refused(tmp_path):
         Table.load(path)
 
 
+def _random_bytes(path):
+    path.write_bytes(np.random.default_rng(5).bytes(4096))
+
+
+def _single_array(path):
+    with open(path, "wb") as stream:
+        np.save(stream, np.ones(3))
+
+
+BAD_TABLES = {
+    "unknown device": (lambda path: _rewrite(path, meta=_meta(device="nofet")), "unknown device 'nofet'"),
+    "unknown corner": (lambda path: _rewrite(path, meta=_meta(process="nokit")), "unknown corner 'nokit'"),
+    "text temperature": (lambda path: _rewrite(path, meta=_meta(temp="hot")), "temp is 'hot', not a number"),
+    "list header": (lambda path: _rewrite(path, meta=np.array(json.dumps(["boma-gmid-table 2"]))),
+                    "garbled header .a JSON list, not an object"),
+    "no supply": (lambda path: _rewrite(path, meta=np.array(json.dumps({"format": "boma-gmid-table 2",
+                                                                          "device": "nfet_01v8_lvt"}))),
+                  "garbled header .no process, temp, vdd"),
+    "negative drain current": (lambda path: _rewrite(path, id=-np.ones((3, 2, 13, 3, 2), np.float32)),
+                               "id holds negative values"),
+    "random bytes": (_random_bytes, "not a readable table .not a NumPy .npz archive"),
+    "single array": (_single_array, "a single array, not a table"),
+    "short threshold": (lambda path: _rewrite(path, threshold=np.ones((3, 2, 2))), r"threshold is \(3, 2, 2\)"),
+    "short junction": (lambda path: _rewrite(path, junction=np.arange(0, 1.0, 0.1)), "below VDS \\+ VSB"),
+    "text array": (lambda path: _rewrite(path, vds=np.array(["0.1", "0.6", "high"])), "an array that is not numbers"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_TABLES)
+def test_a_bad_table_is_refused_with_a_message(tmp_path, case):
+    garble, message = BAD_TABLES[case]
+    path = _table().write(tmp_path / "t.npz")
+    garble(path)
+    with pytest.raises(TableError, match=message):
+        Table.load(path)
+
+
+@pytest.mark.parametrize("case", BAD_TABLES)
+def test_lookup_of_a_bad_table_exits_2(tmp_path, capsys, case):
+    garble, message = BAD_TABLES[case]
+    path = _table().write(tmp_path / "t.npz")
+    garble(path)
+    assert cli.main(["lookup", str(path), "--l", "1", "--finger", "2", "--fingers", "1", "--vds", "0.6",
+                     "--vgs", "0.6"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("error: ") and "Traceback" not in error
+
+
 def test_a_table_with_holes_is_refused(tmp_path):
     table = _table()
     table.data["gm"][0, 0, 0, 0, 0] = np.nan
@@ -213,6 +395,13 @@ def test_a_falling_axis_is_refused(tmp_path):
     table = _table()
     table.vds = table.vds[::-1].copy()
     with pytest.raises(TableError, match="axis vds must rise"):
+        table.check()
+
+
+def test_a_repeated_length_is_refused(tmp_path):
+    table = _table()
+    table.l = np.array([0.5, 1.0, 1.0])
+    with pytest.raises(TableError, match="axis l must rise strictly"):
         table.check()
 
 

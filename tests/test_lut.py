@@ -1,7 +1,9 @@
 import math
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,11 @@ from boma.gmid import GridError, Table, TableError, benchmark, check, path_for, 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/lut"
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+TYPICAL = [(device, "tt", 27.0) for device in DEVICES]
+# the tables that make lutci builds, by the commands there
+SLICE = {("nfet_01v8_lvt", "pfet_01v8_lvt"): ("tt", 27), ("pfet_01v8_lvt",): ("ff", -40), ("nfet_01v8_lvt",): ("ss", 27)}
+CORNER_POINTS_SEED = 2412
+CASES = ROOT / "tests/cases"
 
 
 def _current(path):
@@ -27,48 +34,93 @@ def _current(path):
 
 
 @pytest.fixture(scope="session")
-def tables():
-    """The tt 27 C tables of both devices, built from source by boma-sizer lut when build/lut lacks them."""
-    paths = [path_for(TABLES, device, "tt", 27) for device in DEVICES]
-    if not all(_current(path) for path in paths):
-        done = subprocess.run([sys.executable, "-m", "boma.cli", "lut", "--vdd", "1.2", "--devices", *DEVICES,
-                               "--corners", "tt", "--temps", "27", "-o", str(TABLES),
-                               "--folder", str(ROOT / "build/runs/lut")],
-                              cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
-                              capture_output=True, text=True)
-        assert done.returncode == 0, done.stderr
-        for device in DEVICES:
-            assert f"lut: {device}_tt_27C done at" in done.stdout
-    return {device: Table.load(path) for device, path in zip(DEVICES, paths)}
+def slice_tables():
+    """The tables of make lutci, built from source by boma-sizer lut when build/lut lacks them; keyed by
+    (device, corner, temperature)."""
+    found = {}
+    for devices, (corner, temp) in SLICE.items():
+        paths = [path_for(TABLES, device, corner, temp) for device in devices]
+        if not all(_current(path) for path in paths):
+            done = subprocess.run([sys.executable, "-m", "boma.cli", "lut", "--vdd", "1.2", "--devices", *devices,
+                                   "--corners", corner, "--temps", str(temp), "-o", str(TABLES),
+                                   "--folder", str(ROOT / "build/runs/lut")],
+                                  cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")),
+                                  capture_output=True, text=True)
+            assert done.returncode == 0, done.stderr
+            for device in devices:
+                assert f"lut: {device}_{corner}_{temp:g}C done at" in done.stdout
+        found.update({(device, corner, float(temp)): Table.load(path) for device, path in zip(devices, paths)})
+    return found
 
 
-def test_the_tables_hold_the_whole_grid(tables):
-    for table in tables.values():
-        assert table.shape == (8, 3, 49, 49, 4)
-        assert table.l[0] == 0.35 and table.l[-1] == 4.0
+@pytest.fixture(scope="session")
+def tables(slice_tables):
+    """The tt 27 C tables by device."""
+    return {device: slice_tables[device, "tt", 27.0] for device in DEVICES}
+
+
+def test_the_tables_hold_the_whole_grid(slice_tables):
+    for table in slice_tables.values():
+        assert table.shape == (12, 3, 49, 49, 4)
+        assert list(table.l) == [0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.85, 1.0, 1.4, 2.0, 2.8, 4.0]
         assert list(table.finger) == [0.7, 2.0, 4.0]
         assert table.vgs[1] - table.vgs[0] == pytest.approx(0.025)
+        assert list(table.fingers["counts"]) == list(sweep.COUNTS)
+        assert table.fingers["junction"][-1] == pytest.approx(1.8)
+
+
+def test_the_slice_holds_a_slow_and_a_fast_corner(slice_tables):
+    assert {process for _, process, _ in slice_tables} == {"tt", "ss", "ff"}
 
 
 # CHECK AGAINST DIRECT OPERATING POINTS
-def test_the_table_agrees_with_direct_operating_points(tables, tmp_path):
-    rows = check.compare(tables, check.POINTS, tmp_path)
+def test_the_table_agrees_with_direct_operating_points(slice_tables, tmp_path):
+    rows = check.compare(slice_tables, check.POINTS, tmp_path)
     error, point, name = check.worst(rows)
     assert error < check.TOLERANCE, f"{point.label}: {name} {100 * error:.2f} %"
     assert not check.misses(rows)
 
 
-def test_on_the_grid_the_table_is_the_operating_point(tables, tmp_path):
-    rows = check.compare(tables, check.GRID_POINTS, tmp_path)
-    assert not check.misses(rows, check.GRID_TOLERANCE), check.worst(rows)
+def test_on_the_grid_the_table_is_the_operating_point(slice_tables, tmp_path):
+    rows = check.compare(slice_tables, check.GRID_POINTS, tmp_path)
+    assert {point.nf for point, _, _ in rows} > {1}
+    assert not check.grid_misses(rows), check.worst(rows, check.FIGURES + tuple(check.STORED))
 
 
-def test_without_hsa_mode_the_several_finger_points_disagree(tables, tmp_path):
+def test_without_hsa_mode_the_several_finger_points_disagree(slice_tables, tmp_path):
     points = [point for point in check.POINTS if point.nf == 10]
     assert len(points) == 2
-    rows = check.compare(tables, points, tmp_path, hsa=False)
+    rows = check.compare(slice_tables, points, tmp_path, hsa=False)
     for point, _, figures in rows:
         assert max(abs(error) for _, _, error in figures.values()) > check.TOLERANCE, point.label
+
+
+def test_random_points_at_every_corner_of_the_slice_agree(slice_tables, tmp_path):
+    points = check.draw(slice_tables, seed=CORNER_POINTS_SEED, per_table=6)
+    assert {point.table for point in points} == set(slice_tables)
+    assert all(point.nf > 1 and point.vgs * 40 % 1 and point.vds * 40 % 1 for point in points)
+    rows = check.compare(slice_tables, points, tmp_path)
+    error, point, name = check.worst(rows)
+    assert not check.misses(rows), f"{point.label}: {name} {100 * error:.2f} %"
+
+
+def _review_cases():
+    with open(CASES / "lut_review.toml", "rb") as stream:
+        return tomllib.load(stream)["case"]
+
+
+@pytest.mark.parametrize("case", _review_cases(), ids=lambda case: case["name"])
+def test_the_review_points_agree_at_the_nearest_table_length(slice_tables, tmp_path, case):
+    point = check.Point(case["device"], case["l"], case["w"], case["nf"], case["vds"], case["vsb"], vgs=case["vgs"],
+                        process=case["process"], temp=case["temp"])
+    # the review's length lies between the table's lengths, which a lookup refuses
+    with pytest.raises(GridError, match=f"L {case['review_l']:g} um is not a length"):
+        slice_tables[point.table].look("id_w", case["review_l"], point.finger, point.nf, point.vds, point.vsb,
+                                       vgs=point.vgs)
+    (_, _, figures), = check.compare(slice_tables, [point], tmp_path)
+    for name, (_, _, error) in figures.items():
+        if name in check.FIGURES:
+            assert abs(error) < check.TOLERANCE, f"{name} {100 * error:+.2f} % (review: {case['review']})"
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -76,6 +128,26 @@ def test_noise_densities_match_a_second_noise_simulation(tables, tmp_path, devic
     pairs = check.noise(tables[device], 1.0, 2.0, 0.6, 0.6, 0.2, tmp_path)
     for figure, (ours, direct) in pairs.items():
         assert ours == pytest.approx(direct, rel=0.02), figure
+
+
+def test_the_log_lookup_is_a_cubic_through_four_points_of_the_logarithm(tables):
+    # a second computation of the default interpolation, by numpy's polynomial fit along each axis in turn
+    table = tables["pfet_01v8_lvt"]
+    il, iw = table.length_index(0.45), table.finger_index(2.0)
+    with np.errstate(divide="ignore"):
+        values = np.log(table._ratio("id_w")[il, iw])
+    vgs, vds, vsb = 0.6137, 0.3312, 0.2871
+
+    def cubic(axis, value, column):
+        index = int(np.clip(np.searchsorted(axis, value) - 2, 0, len(axis) - 4))
+        nodes = slice(index, index + 4)
+        return np.polyval(np.polyfit(axis[nodes], column(nodes), 3), value)
+
+    expected = math.exp(cubic(table.vgs, vgs, lambda g: np.array([
+        cubic(table.vds, vds, lambda d: np.array([cubic(table.vsb, vsb, lambda b: values[j, k, b])
+                                                  for k in range(len(table.vds))])[d])
+        for j in range(len(table.vgs))])[g]))
+    assert table.look("id_w", 0.45, 2.0, 1, vds, vsb, vgs=vgs) == pytest.approx(expected, rel=1e-9)
 
 
 def _row(label, error):
@@ -91,6 +163,28 @@ def test_worst_takes_the_largest_error_in_either_order(errors):
     assert error == pytest.approx(0.018) and name == "id_w" and point.vgs == rows[errors.index(-0.018)][1]
 
 
+@pytest.mark.parametrize("errors", [(0.015, -0.018), (-0.018, 0.015)])
+def test_the_summary_keeps_the_largest_error_per_corner_in_either_order(errors):
+    rows = [_row(0.5 + index / 10, error) for index, error in enumerate(errors)]
+    entry = check.summary(rows, ("id_w",))[("tt", 27.0)]
+    assert entry["id_w"][0] == pytest.approx(-0.018)
+
+
+def _grid_row(nf, name, error):
+    point = check.Point("nfet_01v8_lvt", 1.0, 2.0 * nf, nf, 0.6, 0.0, vgs=0.6)
+    figures = {figure: (1.0, 1.0, 0.0) for figure in check.FIGURES + tuple(check.STORED)}
+    figures[name] = (1.0, 1.0, error)
+    return point, 0.6, figures
+
+
+@pytest.mark.parametrize("nf, name, error, missed", [
+    (1, "cjd", 1.01e-5, True), (1, "cjd", 0.99e-5, False), (1, "gm_id", -1.01e-5, True),
+    (4, "cjd", 1.01e-4, True), (4, "cjs", -0.99e-4, False), (4, "cdd", -1.01e-4, True), (4, "id_w", 1.01e-5, True),
+])
+def test_grid_points_hold_their_limits_just_past_each(nf, name, error, missed):
+    assert bool(check.grid_misses([_grid_row(nf, name, error)])) == missed
+
+
 def test_an_error_just_past_the_tolerance_misses():
     assert check.misses([_row(0.5, 0.0201)]) and check.misses([_row(0.5, -0.0201)])
     assert not check.misses([_row(0.5, 0.0199)])
@@ -101,17 +195,36 @@ def test_no_rows_is_not_a_pass():
         check.worst([])
 
 
+PRINTED = {"op_id": 1e-6, "op_gm": 1e-5, "op_gds": 1e-7, "op_cgg": 1e-15, "op_cdd": 1e-15, "op_gmb": 1e-6,
+           "op_cgs": 1e-15, "op_cgd": 1e-16, "op_cdd_intrinsic": 1e-17, "op_cjd": 1e-15, "op_cjs": 1e-15,
+           "op_vth": 0.5, "op_vdsat": 0.1}
+
+
 def test_an_operating_point_without_a_figure_fails(tables, tmp_path, monkeypatch):
-    printed = {"op_id": 1e-6, "op_gm": 1e-5, "op_cgg": 1e-15}
+    printed = {name: value for name, value in PRINTED.items() if name != "op_gds"}
     monkeypatch.setattr(spice, "run_many", lambda tasks: [printed for _ in tasks])
     with pytest.raises(spice.SpiceError, match="printed no 'op_gds'"):
-        check.compare(tables, check.POINTS[:1], tmp_path)
+        check.compare({key: tables[key[0]] for key in TYPICAL}, check.POINTS[:1], tmp_path)
+
+
+@pytest.mark.parametrize("name", ["op_id", "op_gm", "op_gds", "op_cgg", "op_cdd"])
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_an_operating_point_with_a_figure_not_above_zero_fails(tables, tmp_path, monkeypatch, name, value):
+    printed = dict(PRINTED, **{name: value})
+    monkeypatch.setattr(spice, "run_many", lambda tasks: [printed for _ in tasks])
+    with pytest.raises(spice.SpiceError, match="each must be positive"):
+        check.compare({key: tables[key[0]] for key in TYPICAL}, check.POINTS[:1], tmp_path)
+
+
+def test_a_point_drawn_where_no_table_reaches_fails(tables):
+    with pytest.raises(TableError, match="only 0 of 3 drawn points"):
+        check.draw({TYPICAL[0]: tables["nfet_01v8_lvt"]}, per_table=3, gm_id_range=(60.0, 70.0))
 
 
 # PYGMID
 
-# off the grid in every axis but the finger width
-QUERIES = [(1.2, 0.6125, 0.1, 0.6375), (0.6, 0.3125, 0.3, 0.5412), (3.3, 1.0875, 0.55, 0.9031)]
+# on the table's lengths and off the grid in every other axis but the finger width
+QUERIES = [(1.4, 0.6125, 0.1, 0.6375), (0.7, 0.3125, 0.3, 0.5412), (2.8, 1.0875, 0.55, 0.9031)]
 
 
 @pytest.mark.parametrize("device", DEVICES)
@@ -124,43 +237,19 @@ def test_pygmid_reads_the_export_and_interpolates_as_the_linear_lookup(tables, t
         where = {"L": l, "VDS": vds, "VSB": vsb}
         for ours, theirs in (("id", "ID"), ("gm_id", "GM_ID"), ("gm_gds", "GM_GDS"), ("id_w", "ID_W")):
             expected = float(lookup.look_up(theirs, VGS=vgs, **where))
-            assert table.look(ours, l, finger, vds, vsb, vgs=vgs) == pytest.approx(expected, rel=1e-9), ours
+            assert table.look(ours, l, finger, 1, vds, vsb, vgs=vgs) == pytest.approx(expected, rel=1e-9), ours
         for gm_id in (8.0, 14.0):
             for ours, theirs in (("id_w", "ID_W"), ("gm_gds", "GM_GDS")):
                 expected = float(lookup.look_up(theirs, GM_ID=gm_id, METHOD="linear", **where))
-                assert table.look(ours, l, finger, vds, vsb, gm_id=gm_id) == pytest.approx(expected, rel=1e-9)
+                assert table.look(ours, l, finger, 1, vds, vsb, gm_id=gm_id) == pytest.approx(expected, rel=1e-9)
 
 
-def _log_export(table, finger, path):
-    """The table in the log scheme's coordinates, ln L and the logarithm of each figure, for pygmid's linear
-    interpolation. pygmid reads the branch above the peak only for a ratio named GM_ID, so GM holds ln(gm/ID)
-    and ID holds ones."""
-    from scipy.io import savemat
-    index = table.finger_index(finger)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        data = {f"LN{name.replace('_', '').upper()}": np.log(table._ratio(name)[:, index])
-                for name in ("id_w", "gm_gds", "ft")}
-        data["GM"] = np.log(table._ratio("gm_id")[:, index])
-    data.update({"ID": np.ones_like(data["GM"]), "ONE": np.ones_like(data["GM"]), "L": np.log(table.l),
-                 "VGS": table.vgs, "VDS": table.vds, "VSB": table.vsb, "W": 1.0, "TEMP": 300.15})
-    savemat(path, {"nch": data})
-    return str(path)
-
-
-@pytest.mark.parametrize("device", DEVICES)
-def test_pygmid_on_log_coordinates_reproduces_the_log_lookup(tables, tmp_path, device):
-    table = tables[device]
-    lookup = pygmid.Lookup(_log_export(table, 2.0, tmp_path / "log.mat"))
-    for l, vds, vsb, vgs in QUERIES:
-        where = {"L": math.log(l), "VDS": vds, "VSB": vsb}
-        for name in ("id_w", "gm_gds", "ft"):
-            expected = math.exp(float(lookup.look_up(f"LN{name.replace('_', '').upper()}", VGS=vgs, **where)))
-            assert table.look(name, l, 2.0, vds, vsb, vgs=vgs) == pytest.approx(expected, rel=1e-9), name
-        expected = math.exp(float(lookup.look_up("GM_ID", VGS=vgs, **where)))
-        assert table.look("gm_id", l, 2.0, vds, vsb, vgs=vgs) == pytest.approx(expected, rel=1e-9)
-        for gm_id in (8.0, 14.0):
-            expected = math.exp(float(lookup.look_up("LNIDW_ONE", GM_ID=math.log(gm_id), METHOD="linear", **where)))
-            assert table.look("id_w", l, 2.0, vds, vsb, gm_id=gm_id) == pytest.approx(expected, rel=1e-9)
+def test_the_export_holds_the_whole_drain_capacitance_of_one_finger(tables, tmp_path):
+    table = tables["nfet_01v8_lvt"]
+    fields = starter.fields(table, 2.0)
+    il, iv, id_, ib = 3, 20, 24, 2
+    assert fields["CDD"][il, iv, id_, ib] == pytest.approx(
+        table.look("cdd", table.l[il], 2.0, 1, table.vds[id_], table.vsb[ib], vgs=table.vgs[iv]), rel=1e-6)
 
 
 # COMMAND LINE
@@ -172,7 +261,8 @@ def test_pygmid_on_log_coordinates_reproduces_the_log_lookup(tables, tmp_path, d
     (["--vdd", "1.21"], "not a whole number of 25 mV steps"),
     (["--lengths", "0.34", "1"], "L 0.34 um is below 0.35 um"),
     (["--lengths", "1", "0.5"], "lengths of the grid must rise"),
-    (["--lengths", "1"], "needs at least 2 lengths"),
+    (["--lengths", "1", "1"], "lengths of the grid must rise strictly"),
+    (["--lengths", "0.5", "1", "1"], "lengths of the grid must rise strictly"),
 ])
 def test_bad_input_to_lut_exits_2_and_writes_nothing(tmp_path, capsys, arguments, message):
     out = tmp_path / "lut"
@@ -192,16 +282,18 @@ def test_a_failed_ngspice_run_names_its_log_and_leaves_no_table(tmp_path):
                            "--temps", "27", "-o", str(out), "--folder", str(tmp_path / "runs")],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 1
-    assert f"see {tmp_path / 'runs/nfet_01v8_lvt_tt_27C/lut.log'}" in done.stderr
+    assert re.search(rf"see {tmp_path / 'runs/nfet_01v8_lvt_tt_27C'}/(l\d+/lut|fingers/fingers)\.log", done.stderr)
     assert not out.exists() or list(out.iterdir()) == []
 
 
-def test_progress_lines_name_every_run(tmp_path, monkeypatch):
-    def fake(job, grid, out, folder, command=""):
+def test_progress_lines_name_every_table(tmp_path, monkeypatch):
+    def part(job, grid, folder, lengths):
         if job.process == "ss":
             raise spice.SpiceError("deliberate test failure; see lut.log")
-        return Path(out) / f"{job.name}.npz"
-    monkeypatch.setattr(sweep, "build", fake)
+        return lengths
+    monkeypatch.setattr(sweep, "run_part", part)
+    monkeypatch.setattr(sweep, "run_fingers", lambda job, grid, folder: None)
+    monkeypatch.setattr(sweep, "write", lambda job, grid, out, parts, fingers, command: Path(out) / f"{job.name}.npz")
     lines = []
     todo = sweep.jobs(["nfet_01v8_lvt"], ["tt", "ss"], [27])
     with pytest.raises(TableError, match="nfet_01v8_lvt_ss_27C: deliberate test failure"):
@@ -214,7 +306,30 @@ def test_progress_lines_name_every_run(tmp_path, monkeypatch):
 def test_a_run_without_its_noise_file_is_not_a_table(tmp_path):
     job = sweep.jobs(["nfet_01v8_lvt"], ["tt"], [27])[0]
     with pytest.raises(TableError, match="cannot read .*dc.raw"):
-        sweep.assemble(job, sweep.Grid(), tmp_path)
+        sweep.assemble(job, sweep.Grid(), tmp_path, (0, 1))
+
+
+def test_a_finger_run_without_its_files_is_not_a_table(tmp_path):
+    job = sweep.jobs(["nfet_01v8_lvt"], ["tt"], [27])[0]
+    with pytest.raises(TableError, match="cannot read .*threshold.raw"):
+        sweep.assemble_fingers(job, sweep.Grid(), tmp_path)
+
+
+def test_decks_that_leave_out_a_length_are_not_a_table(tmp_path):
+    job = sweep.jobs(["nfet_01v8_lvt"], ["tt"], [27])[0]
+    with pytest.raises(TableError, match="do not cover the lengths of the grid once each"):
+        sweep.write(job, sweep.Grid(lengths=(0.5, 1.0, 2.0)), tmp_path, [((0, 1), {}), ((1,), {})], {})
+
+
+@pytest.mark.parametrize("lengths", [(1.0, 1.0), (0.5, 1.0, 1.0), (1.0, 0.5)])
+def test_a_grid_with_a_repeated_or_falling_length_is_refused(lengths):
+    with pytest.raises(TableError, match="lengths of the grid must rise strictly"):
+        sweep.Grid(lengths=lengths).check()
+
+
+def test_the_decks_split_the_lengths_evenly():
+    assert sweep.Grid().parts == [(0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11)]
+    assert sweep.Grid(lengths=(0.5, 1.0)).parts == [(0, 1)]
 
 
 def test_a_garbled_noise_file_is_refused(tmp_path):
@@ -238,35 +353,60 @@ def test_a_garbled_raw_file_is_refused(tmp_path):
 
 
 def test_lookup_prints_the_figures(tables, capsys):
-    assert cli.main(["lookup", tables["nfet_01v8_lvt"].path, "--l", "1", "--finger", "2", "--vds", "0.6",
-                     "--gm-id", "12"]) == 0
+    assert cli.main(["lookup", tables["nfet_01v8_lvt"].path, "--l", "1", "--finger", "2", "--fingers", "8",
+                     "--vds", "0.6", "--gm-id", "12"]) == 0
     output = capsys.readouterr().out
-    assert "gm/ID 12.000 /V" in output and "ID/W" in output and "fT" in output
+    assert "gm/ID 12.000 /V" in output and "ID/W" in output and "fT" in output and "8 fingers of 2 um" in output
+    vth = tables["nfet_01v8_lvt"].look("vth", 1.0, 2.0, 8, 0.6, 0.0, gm_id=12.0)
+    assert f"Vth {vth * 1e3:.1f} mV" in output
 
 
 def test_lookup_outside_the_grid_exits_2(tables, capsys):
-    assert cli.main(["lookup", tables["nfet_01v8_lvt"].path, "--l", "5", "--finger", "2", "--vds", "0.6",
-                     "--vgs", "0.6"]) == 2
-    assert "L = 5 lies outside the grid" in capsys.readouterr().err
+    assert cli.main(["lookup", tables["nfet_01v8_lvt"].path, "--l", "1", "--finger", "2", "--fingers", "1",
+                     "--vds", "1.3", "--vgs", "0.6"]) == 2
+    assert "VDS = 1.3 lies outside the grid" in capsys.readouterr().err
+
+
+def test_lookup_between_the_lengths_exits_2_and_lists_them(tables, capsys):
+    assert cli.main(["lookup", tables["nfet_01v8_lvt"].path, "--l", "0.411", "--finger", "4", "--fingers", "7",
+                     "--vds", "0.6", "--vgs", "0.6"]) == 2
+    assert "L 0.411 um is not a length" in capsys.readouterr().err
+
+
+def test_lookup_without_a_finger_count_is_refused(tables, capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["lookup", tables["nfet_01v8_lvt"].path, "--l", "1", "--finger", "2", "--vds", "0.6", "--vgs", "0.6"])
+    assert "--fingers" in capsys.readouterr().err
 
 
 def test_lookup_of_a_truncated_table_exits_2(tables, tmp_path, capsys):
     data = Path(tables["nfet_01v8_lvt"].path).read_bytes()
     (tmp_path / "cut.npz").write_bytes(data[: len(data) // 3])
-    assert cli.main(["lookup", str(tmp_path / "cut.npz"), "--l", "1", "--finger", "2", "--vds", "0.6",
-                     "--vgs", "0.6"]) == 2
+    assert cli.main(["lookup", str(tmp_path / "cut.npz"), "--l", "1", "--finger", "2", "--fingers", "1",
+                     "--vds", "0.6", "--vgs", "0.6"]) == 2
     assert "is not a readable table" in capsys.readouterr().err
 
 
 def test_gm_id_above_what_the_device_reaches_is_refused(tables):
     with pytest.raises(GridError, match="above the largest value"):
-        tables["nfet_01v8_lvt"].vgs_at(60.0, 1.0, 2.0, 0.6, 0.0)
+        tables["nfet_01v8_lvt"].vgs_at(60.0, 1.0, 2.0, 1, 0.6, 0.0)
 
 
 def test_the_check_command_passes_on_the_tables(tables, tmp_path, capsys):
-    assert check.main(["--tables", str(TABLES), "--folder", str(tmp_path)]) == 0
+    assert check.main(["--tables", str(TABLES), "--folder", str(tmp_path), "--corners", "tt", "--temps", "27",
+                       "--points", "3"]) == 0
     output = capsys.readouterr().out
     assert "with hsa mode" in output and "without hsa mode" in output and "noise_100meg" in output
+    assert "6 random points" in output and "| tt 27 C |" in output
+
+
+def test_the_check_command_fails_on_a_missing_table(tables, tmp_path, capsys):
+    (tmp_path / "lut").mkdir()
+    for table in tables.values():
+        (tmp_path / "lut" / Path(table.path).name).symlink_to(table.path)
+    assert check.main(["--tables", str(tmp_path / "lut"), "--folder", str(tmp_path / "runs"), "--corners", "ss",
+                       "--temps", "85"]) == 2
+    assert "no table" in capsys.readouterr().out
 
 
 # BENCHMARK

@@ -22,7 +22,7 @@ SPREAD_L_UM = (0.5, 1.0, 2.0)
 def _curves(table, l):
     """gm/ID, fT and gm/gds over the VGS grid at the plots' bias, from the gm/ID peak up to 2 /V."""
     peak = int(np.argmax(table.curve("gm_id", l, FINGER_UM, VDS_V, 0.0)))
-    rows = [table.point(l, FINGER_UM, VDS_V, 0.0, vgs=vgs) for vgs in table.vgs[peak:]]
+    rows = [table.point(l, FINGER_UM, 1, VDS_V, 0.0, vgs=vgs) for vgs in table.vgs[peak:]]
     rows = [row for row in rows if row["gm_id"] > 2]
     return (np.array([row["gm_id"] for row in rows]), np.array([row["ft"] for row in rows]),
             np.array([row["gm_gds"] for row in rows]))
@@ -62,6 +62,13 @@ def main(argv=None):
         figure.tight_layout(rect=(0, 0.03, 1, 1))
         figure.savefig(target, dpi=110)
 
+    # STEPS BETWEEN THE TABLE'S LENGTHS
+    print(f"| L (um) | " + " | ".join(f"{device} fT (GHz) | gm/gds" for device in DEVICES) + " |")
+    print("|---|" + "---|---|" * len(DEVICES))
+    for l in typical[DEVICES[0]].l:
+        points = [typical[device].point(l, FINGER_UM, 1, VDS_V, 0.0, gm_id=GM_ID) for device in DEVICES]
+        print(f"| {l:g} | " + " | ".join(f"{point['ft'] / 1e9:.3g} | {point['gm_gds']:.1f}" for point in points) + " |")
+
     # VGS AT GM/ID = 12 OVER CORNERS AND TEMPERATURES
     figure, axes = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
     for axis, device in zip(axes, DEVICES):
@@ -72,12 +79,12 @@ def main(argv=None):
                 values = []
                 for temp in TEMPS_C:
                     try:
-                        values.append(tables[corner, temp].vgs_at(GM_ID, l, FINGER_UM, VDS_V, 0.0) * 1e3)
+                        values.append(tables[corner, temp].vgs_at(GM_ID, l, FINGER_UM, 1, VDS_V, 0.0) * 1e3)
                     except GridError:
                         values.append(np.nan)
                 axis.plot(TEMPS_C, values, marker=marker, color=color, linewidth=0.8,
                           label=f"{corner}, L {l:g} um")
-            spread = [tables[key].vgs_at(GM_ID, l, FINGER_UM, VDS_V, 0.0) for key in tables]
+            spread = [tables[key].vgs_at(GM_ID, l, FINGER_UM, 1, VDS_V, 0.0) for key in tables]
             print(f"{device} L {l:g} um: VGS at gm/ID {GM_ID:g} from {1e3 * min(spread):.1f} to "
                   f"{1e3 * max(spread):.1f} mV ({1e3 * (max(spread) - min(spread)):.1f} mV)")
         axis.set_xlabel("temperature (C)")

@@ -46,14 +46,16 @@ def _parser():
     lut.add_argument("--devices", nargs="+", default=list(kit.DEVICES))
     lut.add_argument("--corners", nargs="+", default=list(kit.PROCESSES))
     lut.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
-    lut.add_argument("--lengths", nargs="+", type=float, help="L values in um (default: 8 from 0.35 to 4)")
+    lut.add_argument("--lengths", nargs="+", type=float,
+                     help="L values in um, the only ones a lookup accepts (default: 12 from 0.35 to 4)")
     lut.add_argument("-o", "--output", default="build/lut", help="folder of the tables")
     lut.add_argument("--folder", default="build/runs/lut", help="folder of the ngspice runs")
 
     lookup = commands.add_parser("lookup", help="figures of a gm/ID table at one point")
     lookup.add_argument("table")
-    lookup.add_argument("--l", type=float, required=True, help="um")
+    lookup.add_argument("--l", type=float, required=True, help="um, one of the table's lengths")
     lookup.add_argument("--finger", type=float, required=True, help="finger width in um")
+    lookup.add_argument("--fingers", type=int, required=True, help="finger count of the drawn device")
     lookup.add_argument("--vds", type=float, required=True)
     lookup.add_argument("--vsb", type=float, default=0.0)
     bias = lookup.add_mutually_exclusive_group(required=True)
@@ -113,15 +115,20 @@ def _lookup(arguments):
 
     try:
         table = Table.load(arguments.table)
-        point = table.point(arguments.l, arguments.finger, arguments.vds, arguments.vsb,
+        point = table.point(arguments.l, arguments.finger, arguments.fingers, arguments.vds, arguments.vsb,
                             vgs=arguments.vgs, gm_id=arguments.gm_id)
+        current = table.look("id", arguments.l, arguments.finger, arguments.fingers, arguments.vds, arguments.vsb,
+                             vgs=point["vgs"])
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print(f"{table.name} at L {arguments.l:g} um, finger {arguments.finger:g} um, VDS {arguments.vds:g} V, "
-          f"VSB {arguments.vsb:g} V")
-    print(f"gm/ID {point['gm_id']:.3f} /V, ID/W {point['id_w'] * 1e6:.4g} uA/um, gm/gds {point['gm_gds']:.1f}, "
-          f"fT {point['ft'] / 1e9:.3f} GHz, Vdsat {point['vdsat'] * 1e3:.1f} mV, VGS {point['vgs'] * 1e3:.1f} mV")
+    print(f"{table.name} at L {arguments.l:g} um, {arguments.fingers} fingers of {arguments.finger:g} um, "
+          f"VDS {arguments.vds:g} V, VSB {arguments.vsb:g} V")
+    print(f"gm/ID {point['gm_id']:.3f} /V, ID/W {point['id_w'] * 1e6:.4g} uA/um, ID {current * 1e6:.4g} uA, "
+          f"gm/gds {point['gm_gds']:.1f}, fT {point['ft'] / 1e9:.3f} GHz")
+    print(f"VGS {point['vgs'] * 1e3:.1f} mV, Vth {point['vth'] * 1e3:.1f} mV, Vdsat {point['vdsat'] * 1e3:.1f} mV, "
+          f"Cdd {point['cdd'] * 1e15:.2f} fF (junction {point['cjd'] * 1e15:.2f} fF), "
+          f"Cjs {point['cjs'] * 1e15:.2f} fF")
     return 0
 
 

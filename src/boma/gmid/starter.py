@@ -7,11 +7,12 @@ from .table import TableError
 KELVIN = 273.15
 # starter-kit field: our quantity
 FIELDS = {"ID": "id", "VT": "vth", "GM": "gm", "GMB": "gmb", "GDS": "gds", "CGG": "cgg", "CGS": "cgs",
-          "CGD": "cgd", "CDD": "cdd", "VDSAT": "vdsat", "STH": "sth", "SFL": "sfl"}
+          "CGD": "cgd", "VDSAT": "vdsat", "STH": "sth", "SFL": "sfl"}
 
 
 def fields(table, finger):
-    """One finger width of a table as the starter kit's MATLAB structure, arrays on (L, VGS, VDS, VSB)."""
+    """One finger width of a table as the starter kit's MATLAB structure of a single finger, arrays on
+    (L, VGS, VDS, VSB); CDD is the intrinsic drain capacitance plus the drain junction, as the kit has it."""
     index = table.finger_index(finger)
     data = {"INFO": f"{table.device} {table.process} {table.temp:g} C, from {table.path or 'boma-sizer lut'}",
             "CORNER": table.process.upper(), "TEMP": table.temp + KELVIN, "NFING": 1.0,
@@ -19,6 +20,7 @@ def fields(table, finger):
             "VDS": table.vds.copy(), "VSB": table.vsb.copy()}
     for name, quantity in FIELDS.items():
         data[name] = np.ascontiguousarray(table.data[quantity][:, index])
+    data["CDD"] = np.ascontiguousarray(table.data["cdd_intrinsic"][:, index] + table.data["cjd"][:, index])
     return data
 
 

@@ -7,20 +7,36 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kit
 from ..files import write_atomic
 
-FORMAT = "boma-gmid-table 1"
+FORMAT = "boma-gmid-table 2"
 AXES = ("l", "finger", "vgs", "vds", "vsb")
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat", "sth", "sfl")
-FIGURES = ("gm_id", "id_w", "gm_gds", "ft", "vdsat", "vth", "vgs")
+# one finger of each length and width on the whole bias grid; cdd_intrinsic is the model's cdd, without the
+# drain junction cjd
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd_intrinsic", "cjd", "cjs", "vth", "vdsat", "sth",
+              "sfl")
+# drawn devices of several fingers: the threshold against the finger count, the current of one of their fingers
+# against a single finger at the same gate overdrive (over VGS), and the junction capacitances per finger
+# against the junction voltage for the counts in JUNCTION_COUNTS
+FINGER_ARRAYS = ("counts", "threshold", "current", "junction", "junction_drain", "junction_source")
+JUNCTION_COUNTS = (1, 3)
+FIGURES = ("gm_id", "id_w", "gm_gds", "ft", "vdsat", "vth", "vgs", "cdd", "cjd", "cjs")
+# figures of the whole device, which grow with the finger count
+EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd_intrinsic", "sth", "sfl", "cdd", "cjd", "cjs")
+# figures that carry the current factor of several fingers
+CURRENTS = ("id", "gm", "gds", "gmb", "id_w", "ft")
 UNITS = {"l": "um", "finger": "um", "vgs": "V", "vds": "V", "vsb": "V", "id": "A", "gm": "S", "gds": "S",
-         "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F", "vth": "V", "vdsat": "V",
-         "sth": "A^2/Hz", "sfl": "A^2/Hz at 1 Hz", "gm_id": "1/V", "id_w": "A/um", "gm_gds": "", "ft": "Hz"}
+         "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdd_intrinsic": "F", "cjd": "F", "cjs": "F", "vth": "V",
+         "vdsat": "V", "sth": "A^2/Hz", "sfl": "A^2/Hz at 1 Hz", "gm_id": "1/V", "id_w": "A/um", "gm_gds": "",
+         "ft": "Hz", "cdd": "F", "threshold": "V", "junction": "V", "junction_drain": "F", "junction_source": "F"}
 EDGE = 1e-9  # a query this close to a grid's end is on it
+ON_GRID_UM = 1e-6  # a length or finger width this close to a table's value is that value
 # with no drain current the flicker density of BSIM4 can come out as 0/0 (seen at -40 C, VGS = 0); it stays NaN
 UNDEFINED_AT_ZERO_VDS = ("sfl", "sth")
-# log: the logarithm of a positive figure is interpolated against log L, VGS, VDS and VSB, which follows
-# ID/W across L and VGS far better than a straight line; linear is the starter kit's and pygmid's interpolation
+# log: the logarithm of a positive figure is interpolated through the four nearest grid points in each of VGS,
+# VDS and VSB, which follows the exponential and square-root shapes of the current; linear is the starter kit's
+# and pygmid's interpolation, between the two nearest points
 SCHEMES = ("log", "linear")
 
 
@@ -34,8 +50,9 @@ class GridError(TableError):
 
 @dataclass
 class Table:
-    """gm/ID table of one device, corner and temperature on (L, finger width, VGS, VDS, VSB).
-    pfet voltages and currents are magnitudes."""
+    """gm/ID table of one device, corner and temperature on (L, finger width, VGS, VDS, VSB), with the threshold
+    and current against the finger count and the junction capacitances per finger. pfet voltages and currents are
+    magnitudes."""
     device: str
     process: str
     temp: float
@@ -46,6 +63,7 @@ class Table:
     vds: np.ndarray
     vsb: np.ndarray
     data: dict
+    fingers: dict
     command: str = ""
     path: str = ""
     scheme: str = "log"
@@ -66,6 +84,7 @@ class Table:
         buffer = io.BytesIO()
         arrays = {axis: np.asarray(getattr(self, axis), float) for axis in AXES}
         arrays.update({name: np.asarray(self.data[name], np.float32) for name in QUANTITIES})
+        arrays.update({name: np.asarray(self.fingers[name], float) for name in FINGER_ARRAYS})
         np.savez(buffer, meta=np.array(json.dumps(meta)), **arrays)
         return write_atomic(path, buffer.getvalue())
 
@@ -73,45 +92,99 @@ class Table:
     def load(cls, path, scheme="log"):
         path = Path(path)
         try:
-            with np.load(path, allow_pickle=False) as stored:
-                contents = {key: stored[key] for key in stored.files}
+            stored = np.load(path, allow_pickle=False)
+            contents = None
+            if isinstance(stored, np.lib.npyio.NpzFile):
+                with stored:
+                    contents = {key: stored[key] for key in stored.files}
         except FileNotFoundError:
             raise TableError(f"no table {path}") from None
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-            raise TableError(f"{path} is not a readable table ({error.__class__.__name__}: {error})") from None
-        missing = [key for key in ("meta",) + AXES + QUANTITIES if key not in contents]
+            # numpy takes any file that is not an archive or an array for pickled data
+            raise TableError(f"{path} is not a readable table (not a NumPy .npz archive: "
+                             f"{error.__class__.__name__})") from None
+        if contents is None:
+            raise TableError(f"{path} is a single array, not a table")
+        missing = [key for key in ("meta",) + AXES + QUANTITIES + FINGER_ARRAYS if key not in contents]
         if missing:
             raise TableError(f"{path} lacks {', '.join(missing)}")
         try:
             meta = json.loads(str(contents["meta"]))
-            if meta.get("format") != FORMAT:
-                raise TableError(f"{path} is format {meta.get('format')!r}, not {FORMAT!r}")
-            table = cls(meta["device"], meta["process"], float(meta["temp"]), float(meta["vdd"]),
-                        *(contents[axis].astype(float) for axis in AXES),
-                        data={name: contents[name].astype(float) for name in QUANTITIES},
-                        command=meta.get("generated_by", ""), path=str(path), scheme=scheme)
-        except (KeyError, TypeError, json.JSONDecodeError) as error:
+        except json.JSONDecodeError as error:
             raise TableError(f"{path} has a garbled header ({error})") from None
+        if not isinstance(meta, dict):
+            raise TableError(f"{path} has a garbled header (a JSON {type(meta).__name__}, not an object)")
+        if meta.get("format") != FORMAT:
+            raise TableError(f"{path} is format {meta.get('format')!r}, not {FORMAT!r}")
+        absent = [key for key in ("device", "process", "temp", "vdd") if key not in meta]
+        if absent:
+            raise TableError(f"{path} has a garbled header (no {', '.join(absent)})")
+        try:
+            kit.device(meta["device"])
+            kit.check_process(meta["process"])
+        except (kit.KitError, TypeError) as error:
+            raise TableError(f"{path}: {error}") from None
+        numbers = {}
+        for key in ("temp", "vdd"):
+            value = meta[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise TableError(f"{path} has a garbled header ({key} is {value!r}, not a number)")
+            numbers[key] = float(value)
+        try:
+            arrays = {key: contents[key].astype(float) for key in AXES + QUANTITIES + FINGER_ARRAYS}
+        except (ValueError, TypeError) as error:
+            raise TableError(f"{path} holds an array that is not numbers ({error})") from None
+        table = cls(meta["device"], meta["process"], numbers["temp"], numbers["vdd"],
+                    *(arrays[axis] for axis in AXES),
+                    data={name: arrays[name] for name in QUANTITIES},
+                    fingers={name: arrays[name] for name in FINGER_ARRAYS},
+                    command=str(meta.get("generated_by", "")), path=str(path), scheme=scheme)
         table.check()
         return table
 
     def check(self):
+        where = self.path or self.name
         if self.scheme not in SCHEMES:
             raise TableError(f"unknown interpolation {self.scheme!r}; known: {' '.join(SCHEMES)}")
         for axis in AXES:
             values = getattr(self, axis)
-            shortest = 1 if axis == "finger" else 2
+            shortest = 1 if axis in ("l", "finger") else 2
             if values.ndim != 1 or len(values) < shortest or np.any(np.diff(values) <= 0):
-                raise TableError(f"{self.path or self.name}: axis {axis} must rise strictly")
+                raise TableError(f"{where}: axis {axis} must rise strictly")
         for name in QUANTITIES:
             if self.data[name].shape != self.shape:
-                raise TableError(f"{self.path or self.name}: {name} is {self.data[name].shape}, not {self.shape}")
+                raise TableError(f"{where}: {name} is {self.data[name].shape}, not {self.shape}")
             values = self.data[name][:, :, :, 1:] if name in UNDEFINED_AT_ZERO_VDS else self.data[name]
             if not np.all(np.isfinite(values)):
-                raise TableError(f"{self.path or self.name}: {name} holds values that are not numbers")
+                raise TableError(f"{where}: {name} holds values that are not numbers")
+        for name in ("id", "cgg", "cjd", "cjs", "vdsat"):
+            if np.any(self.data[name] < 0):
+                raise TableError(f"{where}: {name} holds negative values, which a magnitude never has")
+
+        counts, junction = self.fingers["counts"], self.fingers["junction"]
+        if (counts.ndim != 1 or not len(counts) or counts[0] != 1 or np.any(np.diff(counts) <= 0)
+                or np.any(counts != np.round(counts))):
+            raise TableError(f"{where}: the finger counts must be whole numbers rising from 1")
+        if junction.ndim != 1 or len(junction) < 2 or junction[0] != 0 or np.any(np.diff(junction) <= 0):
+            raise TableError(f"{where}: the junction voltages must rise strictly from 0")
+        reach = self.vds[-1] + self.vsb[-1]
+        if junction[-1] < reach - EDGE:
+            raise TableError(f"{where}: the junction voltages end at {junction[-1]:g} V, below VDS + VSB = {reach:g} V")
+        expected = {"threshold": (len(self.l), len(self.finger), len(counts)),
+                    "current": (len(self.l), len(self.finger), len(counts), len(self.vgs)),
+                    "junction_drain": (len(self.l), len(self.finger), len(JUNCTION_COUNTS), len(junction)),
+                    "junction_source": (len(self.l), len(self.finger), len(JUNCTION_COUNTS), len(junction))}
+        for name, shape in expected.items():
+            values = self.fingers[name]
+            if values.shape != shape:
+                raise TableError(f"{where}: {name} is {values.shape}, not {shape}")
+            if not np.all(np.isfinite(values)):
+                raise TableError(f"{where}: {name} holds values that are not numbers")
+            if name != "threshold" and np.any(values <= 0):
+                raise TableError(f"{where}: {name} holds values that are not positive")
         return self
 
-    # LOOKUP
+    # GRID
     def _ratio(self, name):
         if name not in self._ratios:
             d = self.data
@@ -129,12 +202,29 @@ class Table:
                     raise TableError(f"unknown figure {name!r}; known: {' '.join(FIGURES + QUANTITIES)}")
         return self._ratios[name]
 
-    def finger_index(self, finger):
-        match = np.flatnonzero(np.abs(self.finger - finger) < 1e-6)
+    @staticmethod
+    def _index(axis, value, message):
+        match = np.flatnonzero(np.abs(axis - value) < ON_GRID_UM)
         if len(match) != 1:
-            raise GridError(f"finger width {finger:g} um is not in the table of {self.name}; "
-                            f"it holds {', '.join(f'{w:g}' for w in self.finger)} um")
+            raise GridError(f"{message}{', '.join(f'{entry:g}' for entry in axis)} um")
         return int(match[0])
+
+    def finger_index(self, finger):
+        return self._index(self.finger, finger, f"finger width {finger:g} um is not in the table of {self.name}; "
+                                                "it holds ")
+
+    def length_index(self, l):
+        return self._index(self.l, l, f"L {l:g} um is not a length of the table of {self.name}, which is never "
+                                      "interpolated in L; choose one of ")
+
+    def count(self, fingers):
+        counts = self.fingers["counts"]
+        if isinstance(fingers, bool) or not isinstance(fingers, (int, np.integer)) or fingers < 1:
+            raise GridError(f"the finger count must be a whole number from 1, not {fingers!r}")
+        if fingers > counts[-1]:
+            raise GridError(f"{fingers} fingers is past the threshold table of {self.name}, which ends at "
+                            f"{counts[-1]:g}; it is never extrapolated")
+        return int(fingers)
 
     @staticmethod
     def _bracket(axis, value, name):
@@ -144,34 +234,81 @@ class Table:
         index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
         return index, float(np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0, 1))
 
+    @staticmethod
+    def _stencil(axis, value, index):
+        """The four grid points nearest a value (fewer on a short axis) and their Lagrange weights."""
+        if len(axis) < 4:
+            start, size = index, 2
+        else:
+            start, size = int(np.clip(index - 1, 0, len(axis) - 4)), 4
+        nodes = list(range(start, start + size))
+        weights = np.ones(size)
+        for i in range(size):
+            for j in range(size):
+                if i != j:
+                    weights[i] *= (value - axis[nodes[j]]) / (axis[nodes[i]] - axis[nodes[j]])
+        return nodes, weights
+
     def curve(self, name, l, finger, vds, vsb):
-        """The figure over the VGS grid, interpolated in L, VDS and VSB."""
-        values = self._ratio(name)[:, self.finger_index(finger)]
-        logarithmic = self.scheme == "log"
-        il, tl = self._bracket(self.l, l, "L")
-        if logarithmic:
-            tl = math.log(l / self.l[il]) / math.log(self.l[il + 1] / self.l[il]) if tl else 0.0
+        """The figure of one finger over the VGS grid at a table length, interpolated in VDS and VSB."""
+        values = self._ratio(name)[self.length_index(l), self.finger_index(finger)]
         iv, tv = self._bracket(self.vds, vds, "VDS")
         ib, tb = self._bracket(self.vsb, vsb, "VSB")
-        corners = [(wl * wv * wb, values[il + dl, :, iv + dv, ib + db])
-                   for dl, wl in ((0, 1 - tl), (1, tl)) for dv, wv in ((0, 1 - tv), (1, tv))
-                   for db, wb in ((0, 1 - tb), (1, tb)) if wl * wv * wb]
-        linear = sum(weight * value for weight, value in corners)
-        if not logarithmic:
+        linear = sum(wv * wb * values[:, iv + dv, ib + db]
+                     for dv, wv in ((0, 1 - tv), (1, tv)) for db, wb in ((0, 1 - tb), (1, tb)) if wv * wb)
+        if self.scheme != "log":
             return linear
-        positive = np.all([value > 0 for _, value in corners], axis=0)
+        nodes_v, weights_v = self._stencil(self.vds, vds, iv)
+        nodes_b, weights_b = self._stencil(self.vsb, vsb, ib)
+        block = values[:, nodes_v][:, :, nodes_b]
+        positive = np.all((block > 0) & np.isfinite(block), axis=(1, 2))
         with np.errstate(divide="ignore", invalid="ignore"):
-            geometric = np.exp(sum(weight * np.log(value) for weight, value in corners))
-        return np.where(positive, geometric, linear)
+            logs = np.log(np.where(positive[:, None, None], block, 1.0))
+        cubic = np.exp(np.einsum("gij,i,j->g", logs, weights_v, weights_b))
+        return np.where(positive, cubic, linear)
 
-    def _between(self, low, high, t):
-        if self.scheme == "log" and low > 0 and high > 0:
-            return math.exp((1 - t) * math.log(low) + t * math.log(high))
-        return (1 - t) * low + t * high
+    def _along_vgs(self, curve, vgs):
+        index, t = self._bracket(self.vgs, vgs, "VGS")
+        linear = (1 - t) * curve[index] + t * curve[index + 1] if t else curve[index]
+        if self.scheme != "log":
+            return float(linear)
+        nodes, weights = self._stencil(self.vgs, vgs, index)
+        values = curve[nodes]
+        if not np.all((values > 0) & np.isfinite(values)):
+            return float(linear)
+        return float(np.exp(np.dot(weights, np.log(values))))
 
-    def vgs_at(self, gm_id, l, finger, vds, vsb):
+    # SEVERAL FINGERS
+    def shift(self, l, finger, fingers):
+        """How much higher the threshold of a device of several fingers is than that of one finger. The corner's
+        threshold shift of the lvt models grows with 1/W of the total width, so the table is read linearly
+        in 1/W between the counts that bracket it."""
+        n = self.count(fingers)
+        threshold = self.fingers["threshold"][self.length_index(l), self.finger_index(finger)]
+        inverse = 1 / self.fingers["counts"][::-1]
+        return float(np.interp(1 / n, inverse, threshold[::-1]) - threshold[0])
+
+    def strips(self, l, finger, fingers, vds, vsb):
+        """Drain and source junction capacitance per finger of the device against that of a single finger. Per
+        finger each is linear in the share of fingers that own a drain (or a source) strip, (nf + 1) // 2 / nf and
+        (nf + 2) // 2 / nf as the layout draws them, so it follows from one finger and three fingers, whose shares
+        are 1 and 2/3; the drain junction sees VDS + VSB, the source junction VSB."""
+        n = self.count(fingers)
+        il, iw = self.length_index(l), self.finger_index(finger)
+        voltages = self.fingers["junction"]
+        ratios = {}
+        for name, array, voltage, strips in (("cjd", "junction_drain", vds + vsb, (n + 1) // 2),
+                                             ("cjs", "junction_source", vsb, (n + 2) // 2)):
+            self._bracket(voltages, voltage, f"{name} voltage")
+            one, three = (np.interp(voltage, voltages, self.fingers[array][il, iw, k]) for k in range(2))
+            ratios[name] = float((one + (1 - strips / n) * 3 * (three - one)) / one)
+        return ratios
+
+    # LOOKUP
+    def vgs_at(self, gm_id, l, finger, fingers, vds, vsb):
         """VGS where gm/ID falls to gm_id, on the strong-inversion side of its peak."""
         x = self.curve("gm_id", l, finger, vds, vsb)
+        offset = self.shift(l, finger, fingers)
         if not np.all(np.isfinite(x)):
             raise GridError(f"gm/ID is not defined at VDS = {vds:g} V in {self.name} (no drain current)")
         peak = int(np.argmax(x))
@@ -180,33 +317,58 @@ class Table:
                             f"VDS = {vds:g} V, VSB = {vsb:g} V in {self.name}")
         for j in range(peak, len(x) - 1):
             if x[j] >= gm_id >= x[j + 1]:
-                if x[j] == x[j + 1]:
-                    return float(self.vgs[j])
-                if self.scheme == "log" and x[j + 1] > 0 and gm_id > 0:
-                    t = math.log(x[j] / gm_id) / math.log(x[j] / x[j + 1])
-                else:
-                    t = (x[j] - gm_id) / (x[j] - x[j + 1])
-                return float(self.vgs[j] + t * (self.vgs[j + 1] - self.vgs[j]))
+                low, high = float(self.vgs[j]), float(self.vgs[j + 1])
+                if x[j] == gm_id or x[j] == x[j + 1]:
+                    return low + offset
+                # bisection on the interpolated curve, which passes through both grid points
+                for _ in range(48):
+                    middle = 0.5 * (low + high)
+                    if self._along_vgs(x, middle) >= gm_id:
+                        low = middle
+                    else:
+                        high = middle
+                return 0.5 * (low + high) + offset
         raise GridError(f"gm/ID = {gm_id:g} /V is below the smallest value on the grid, {x[-1]:.3g} /V at VGS = "
-                        f"{self.vgs[-1]:g} V, at L = {l:g} um in {self.name}")
+                        f"{self.vgs[-1] + offset:g} V, at L = {l:g} um in {self.name}")
 
-    def look(self, name, l, finger, vds, vsb, vgs=None, gm_id=None):
-        """A figure at (L, finger width, VDS, VSB) and either VGS or gm/ID, by linear interpolation inside the grid."""
+    def factor(self, l, finger, fingers, vgs):
+        """Current of one finger of the device against a single finger read at VGS less the threshold shift; the
+        models' mobility follows the threshold too, so the shift alone leaves a few per cent at narrow fingers."""
+        n = self.count(fingers)
+        current = self.fingers["current"][self.length_index(l), self.finger_index(finger)]
+        index, t = self._bracket(self.vgs, vgs, "VGS")
+        at_counts = (1 - t) * current[:, index] + t * current[:, index + 1]
+        return float(np.interp(1 / n, 1 / self.fingers["counts"][::-1], at_counts[::-1]))
+
+    def look(self, name, l, finger, fingers, vds, vsb, vgs=None, gm_id=None):
+        """A figure of a device of `fingers` fingers at a table length and finger width, at (VDS, VSB) and either
+        VGS or gm/ID. One finger is read at VGS less the threshold shift of the finger count, its currents
+        scaled by the current factor; figures in EXTENSIVE are of the whole device."""
         if (vgs is None) == (gm_id is None):
             raise TableError("give exactly one of vgs and gm_id")
         if gm_id is not None:
-            vgs = self.vgs_at(gm_id, l, finger, vds, vsb)
-        curve = self.curve(name, l, finger, vds, vsb)
-        index, t = self._bracket(self.vgs, vgs, "VGS")
-        value = self._between(curve[index], curve[index + 1], t) if t else curve[index]
+            vgs = self.vgs_at(gm_id, l, finger, fingers, vds, vsb)
+        offset = self.shift(l, finger, fingers)
+        if name == "cdd":
+            return sum(self.look(part, l, finger, fingers, vds, vsb, vgs=vgs) for part in ("cdd_intrinsic", "cjd"))
+        if name == "vgs":
+            self._bracket(self.vgs, vgs - offset, "VGS")
+            return float(vgs)
+        value = self._along_vgs(self.curve(name, l, finger, vds, vsb), vgs - offset)
         if not math.isfinite(value):
             raise GridError(f"{name} is not defined at VGS = {vgs:g} V, VDS = {vds:g} V in {self.name}")
-        return float(value)
+        if name == "vth":
+            value += offset
+        if name in CURRENTS:
+            value *= self.factor(l, finger, fingers, vgs - offset)
+        if name in ("cjd", "cjs"):
+            value *= self.strips(l, finger, fingers, vds, vsb)[name]
+        return float(value * fingers if name in EXTENSIVE else value)
 
-    def point(self, l, finger, vds, vsb, vgs=None, gm_id=None):
+    def point(self, l, finger, fingers, vds, vsb, vgs=None, gm_id=None):
         if gm_id is not None and vgs is None:
-            vgs = self.vgs_at(gm_id, l, finger, vds, vsb)
-        return {name: self.look(name, l, finger, vds, vsb, vgs=vgs) for name in FIGURES}
+            vgs = self.vgs_at(gm_id, l, finger, fingers, vds, vsb)
+        return {name: self.look(name, l, finger, fingers, vds, vsb, vgs=vgs) for name in FIGURES}
 
 
 def path_for(folder, device, process, temp):

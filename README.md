@@ -46,15 +46,18 @@ ngspice (`boma-sizer loop --second-sim PLAN`), whose deck for plans/audio4.json 
 benches/loop/audio4.sp.
 
 The gm/ID tables (`boma-sizer lut`) hold ID, gm, gds, gmb, the capacitances, Vth, Vdsat
-and the thermal and flicker noise densities of nfet_01v8_lvt and pfet_01v8_lvt on a grid of
-L, finger width, VGS, VDS and VSB, one table per corner and temperature in build/lut/, made
-by batch ngspice sweeps on the kit's models with signoff's start-up settings. Finger width
-is an axis because the models are binned by it. `boma.gmid` looks up gm/ID, ID/W, gm/gds,
-fT, Vdsat and VGS at a point given by VGS or by gm/ID, only inside the grid, and
+and the thermal and flicker noise densities of one finger of nfet_01v8_lvt and
+pfet_01v8_lvt on a grid of L, finger width, VGS, VDS and VSB, one table per corner and
+temperature in build/lut/, made by batch ngspice sweeps on the kit's models with signoff's
+start-up settings. Finger width is an axis because the models are binned by it, and L is
+discrete: a lookup takes only the table's twelve lengths. Each table also holds the
+threshold and current of devices of several fingers and their junction capacitances, so a
+lookup of a drawn device (length, finger width and finger count) holds at ss and ff as well
+as at tt. `boma.gmid` looks up gm/ID, ID/W, gm/gds, fT, Vth, Vdsat, VGS and the drain
+capacitance at a point given by VGS or by gm/ID, only inside the grid, and
 `boma-sizer lookup TABLE` prints them. The tables are checked against direct operating
-points and against pygmid's Lookup, which reads our starter-kit export. "gm/ID tables"
-(doc/) describes the format, the checks and the benchmark against the structure of the
-starter kit's sweep.
+points at every corner and temperature and against pygmid's Lookup, which reads our
+starter-kit export. "gm/ID tables" (doc/) describes the format, the checks and the budget.
 
 The capacitors and op-amp requirements in the plan, sizing from the plan (`opamp`), the
 before-and-after report (`verify`), the views and the quantizer are not built yet. Those
@@ -90,7 +93,8 @@ make test
 | schematic | writes the committed cells/opamp_shared.spice from the same sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
 | lut | builds the gm/ID tables of both devices at tt, ss and ff and -40, 27 and 85 C in build/lut/ |
-| luttt | builds only the tt, 27 C tables that the tests read |
+| lutci | builds only the tables that the tests read: tt, 27 C, the pfet at ff, -40 C and the nfet at ss, 27 C |
+| lutcheck | compares the tables in build/lut/ with direct operating points at every corner and temperature |
 | lutplots | redraws the three PNG plots of the table document from build/lut/ (doc extra) |
 | lutbench | times the whole grid against one run per L and VSB point, at the core count and at 2 workers |
 | plan | writes the committed loop plan plans/audio4.json |
@@ -102,7 +106,7 @@ make test
 | pending | prints signoff/pending |
 | test | runs pytest on tests/ |
 | demo | cells, layout and signoff |
-| ci | luttt, test, cells, layout, signoff and pending |
+| ci | lutci, test, cells, layout, signoff and pending |
 
 The committed schematic must be exactly what `make cells` builds, so edit the sizes file
 and run `make schematic`, never edit the schematic. signoff's rebuilt check compares the
