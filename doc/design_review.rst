@@ -292,8 +292,8 @@ Review of the landed tables and loop
    * - 22\. Budget of a width axis
      - A total-width axis would cost about 20 times the sweep
      - high
-     - No width axis. One sweep of all counts side by side (the finger deck, 2.7 s alone)
-       per table; the 18 tables took 68.2 s on 8 cores against 80.8 s before, with 12
+     - No width axis. One sweep of all counts side by side (the finger deck, 2.7 s alone in
+       a trial whose script was not kept) per table; the 18 tables took 68.2 s on 8 cores against 80.8 s before, with 12
        lengths instead of 8 ("gm/ID tables", "Budget", runs of 2026-12-24).
      - As finding 17
    * - 23\. Drain capacitance of many fingers

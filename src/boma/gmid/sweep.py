@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, spice
-from .table import FINGER_ARRAYS, JUNCTION_COUNTS, QUANTITIES, UNDEFINED_AT_ZERO_VDS, Table, TableError
+from .table import FINGER_ARRAYS, JUNCTION_COUNTS, QUANTITIES, UNDEFINED_AT_ZERO_VDS, Table, TableError, stencil
 
 LENGTHS_UM = (0.35, 0.4, 0.45, 0.5, 0.6, 0.7, 0.85, 1.0, 1.4, 2.0, 2.8, 4.0)
 FINGERS_UM = (0.7, 2.0, 4.0)  # one finger width in each width bin that the sizer draws
@@ -272,18 +272,15 @@ def assemble(job, grid, folder, lengths):
     return quantities
 
 
-def _log_cubic(x, nodes, values):
-    """Four-point interpolation of the logarithm of positive values on a uniform grid."""
-    index = np.clip(np.searchsorted(nodes, x, side="right") - 2, 0, len(nodes) - 4)
+def _log_cubic(points, nodes, values):
+    """The logarithm of positive values interpolated through the four nearest nodes, at each of the points."""
     logs = np.log(values)
-    total = np.zeros_like(x, dtype=float)
-    for i in range(4):
-        weight = np.ones_like(x, dtype=float)
-        for j in range(4):
-            if j != i:
-                weight *= (x - nodes[index + j]) / (nodes[index + i] - nodes[index + j])
-        total += weight * logs[index + i]
-    return np.exp(total)
+    result = []
+    for point in points:
+        index = int(np.clip(np.searchsorted(nodes, point, side="right") - 1, 0, len(nodes) - 2))
+        chosen, weights = stencil(nodes, point, index)
+        result.append(np.exp(np.dot(weights, logs[chosen])))
+    return np.array(result)
 
 
 def assemble_fingers(job, grid, folder):

@@ -48,6 +48,22 @@ class GridError(TableError):
     pass
 
 
+def stencil(axis, value, index):
+    """The four grid points nearest a value that lies between axis[index] and axis[index + 1] (two on a short
+    axis) and their Lagrange weights."""
+    if len(axis) < 4:
+        start, size = index, 2
+    else:
+        start, size = int(np.clip(index - 1, 0, len(axis) - 4)), 4
+    nodes = list(range(start, start + size))
+    weights = np.ones(size)
+    for i in range(size):
+        for j in range(size):
+            if i != j:
+                weights[i] *= (value - axis[nodes[j]]) / (axis[nodes[i]] - axis[nodes[j]])
+    return nodes, weights
+
+
 @dataclass
 class Table:
     """gm/ID table of one device, corner and temperature on (L, finger width, VGS, VDS, VSB), with the threshold
@@ -234,21 +250,6 @@ class Table:
         index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
         return index, float(np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0, 1))
 
-    @staticmethod
-    def _stencil(axis, value, index):
-        """The four grid points nearest a value (fewer on a short axis) and their Lagrange weights."""
-        if len(axis) < 4:
-            start, size = index, 2
-        else:
-            start, size = int(np.clip(index - 1, 0, len(axis) - 4)), 4
-        nodes = list(range(start, start + size))
-        weights = np.ones(size)
-        for i in range(size):
-            for j in range(size):
-                if i != j:
-                    weights[i] *= (value - axis[nodes[j]]) / (axis[nodes[i]] - axis[nodes[j]])
-        return nodes, weights
-
     def curve(self, name, l, finger, vds, vsb):
         """The figure of one finger over the VGS grid at a table length, interpolated in VDS and VSB."""
         values = self._ratio(name)[self.length_index(l), self.finger_index(finger)]
@@ -258,8 +259,8 @@ class Table:
                      for dv, wv in ((0, 1 - tv), (1, tv)) for db, wb in ((0, 1 - tb), (1, tb)) if wv * wb)
         if self.scheme != "log":
             return linear
-        nodes_v, weights_v = self._stencil(self.vds, vds, iv)
-        nodes_b, weights_b = self._stencil(self.vsb, vsb, ib)
+        nodes_v, weights_v = stencil(self.vds, vds, iv)
+        nodes_b, weights_b = stencil(self.vsb, vsb, ib)
         block = values[:, nodes_v][:, :, nodes_b]
         positive = np.all((block > 0) & np.isfinite(block), axis=(1, 2))
         with np.errstate(divide="ignore", invalid="ignore"):
@@ -272,7 +273,7 @@ class Table:
         linear = (1 - t) * curve[index] + t * curve[index + 1] if t else curve[index]
         if self.scheme != "log":
             return float(linear)
-        nodes, weights = self._stencil(self.vgs, vgs, index)
+        nodes, weights = stencil(self.vgs, vgs, index)
         values = curve[nodes]
         if not np.all((values > 0) & np.isfinite(values)):
             return float(linear)

@@ -168,8 +168,9 @@ the user's umask, so a failed run leaves none behind, and the run folders keep t
 the logs.
 
 Two properties of ngspice set this structure. The time per device grows with the deck:
-alone on one core, a deck of 3, 4 and 6 lengths took 6.1, 8.5 and 13.6 s, and one deck of the
-earlier 8 lengths 26.4 s. And `wrdata` with named vectors looks each one up at about a
+alone on one core, decks of the nfet at tt, 27 C with 3, 4 and 6 lengths took 6.1, 8.5 and
+13.6 s, one deck of the earlier 8 lengths 26.4 s and the finger deck 2.7 s (trials of
+2026-12-24, their scripts not kept). And `wrdata` with named vectors looks each one up at about a
 millisecond, so the loop writes the whole noise plot and takes the column names from one
 first run.
 
