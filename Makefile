@@ -7,7 +7,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 SIZES := cells/opamp_shared.sizes.toml
 
-.PHONY: install cells schematic layout lut lutci lutcheck lutplots lutbench plan loopdeck secondsim plots prelayout signoff pending test demo ci
+.PHONY: install cells schematic layout lut lutci lutcheck lutplots lutbench ports plan capsets noisecheck loopdeck secondsim plots prelayout signoff pending test demo ci
 
 install:
 	$(BASE_PYTHON) -m venv .venv
@@ -46,8 +46,19 @@ lutbench:
 	$(PYTHON) -m boma.gmid.benchmark -o build/benchmark/lut.json
 
 # LOOP PLAN
+# The plan takes the op-amp's input and output capacitance and input noise from the committed schematic.
+ports:
+	$(PYTHON) -m boma.opamp.ports cells/opamp_shared.spice -o plans/opamp_shared_ports.json
+
 plan:
-	$(PYTHON) -m boma.cli loop --order 4 --osr 128 --bw 20e3 --shared-from 2 -o plans/audio4.json
+	$(PYTHON) -m boma.cli loop --order 4 --osr 128 --bw 20e3 --shared-from 2 --ports plans/opamp_shared_ports.json -o plans/audio4.json
+
+capsets:
+	$(PYTHON) -m boma.cli loop --plan plans/audio4.json --capsets benches/opamp_shared/capsets.inc
+
+# the first integrator's kT/C and op-amp noise as trnoise sources against .noise
+noisecheck:
+	$(PYTHON) -m boma.loop.noise --plan plans/audio4.json
 
 loopdeck:
 	$(PYTHON) -m boma.loop.deck plans/audio4.json -o benches/loop/audio4.sp
@@ -57,6 +68,7 @@ secondsim:
 
 plots:
 	$(PYTHON) doc/figures/loop_audio4.py plans/audio4.json
+	$(PYTHON) doc/figures/current_model.py plans/audio4.json
 
 # every bench on the schematic at the nine corner and temperature points, worst figure per row
 prelayout:

@@ -35,9 +35,10 @@ First review
      - The first cut takes the worst slot by beta x CL in the hand calculation (Shared
        op-amp, first cut: "Hand calculation"). The phases bench measures every slot; with
        the provisional sets i2 and i3 are the worst at every point.
-     - pm_i2, pm_i3 and pm_i4 in ``signoff run`` (worst 60.1 deg after extraction, run of
-       2026-12-23). The
-       sizer's picker test in both orders is not built yet (``boma:opamp:shared``)
+     - pm_i2, pm_i3 and pm_i4 in ``signoff run``. The plan's picker takes the largest
+       beta x CL, and tests/test_loop_requirements.py holds the failing case (beta 0.45, 0.59,
+       0.59 and CL 0.72, 0.66, 0.41 pF must give i3) in both slot orders. The sizer's use of
+       the pick is not built yet (``boma:opamp:shared``)
    * - 3\. Headroom and gain at 1.2 V
      - No input pair works at a 0.6 V input common mode, and L = 0.35 um gives about
        58.6 dB
@@ -79,16 +80,18 @@ First review
      - high
      - Pin the formulas with the hand values 41.96 MHz and 39.5 V/us within 1 %, and read
        GBW a decade below the crossover.
-     - tests/test_firstcut.py pins the first cut's formulas to the hand values. The
-       comparison with ngspice .ac and .tran and its planted fault are not built yet
-       (``boma:check:gbw_sr``, ``boma:fault:gbw_2pi``)
+     - tests/test_firstcut.py and tests/test_loop_requirements.py pin the first cut's and the
+       plan's formulas to the hand values. The comparison with ngspice .ac and .tran and its
+       planted fault are not built yet (``boma:check:gbw_sr``, ``boma:fault:gbw_2pi``)
    * - 8\. Provisional capacitor sets
      - Without a DAC capacitor at i3 and i4 no NTF is stable
      - medium
-     - Provisional sets with a 0.25 pF DAC capacitor in every slot, and ``loop`` refuses a
-       pole at \|z\| >= 1.
+     - The provisional sets gave way to the plan's drawn capacitors, every one a whole number
+       of its stage's unit, and ``loop`` refuses a pole at \|z\| >= 1 for the ideal
+       coefficients and again for the drawn counts.
      - tests/test_loop.py refuses the set without DAC capacitors into stages 3 and 4 at 16
-       choices of the other two coefficients.
+       choices of the other two coefficients, and tests/test_loop_requirements.py refuses a
+       drawn set with four times stage 4's DAC capacitor (pole at 1.39).
    * - 9\. CI budget
      - 330 runs with 15 s transients take about 74 min on 2 cores
      - high
@@ -187,15 +190,18 @@ Review of the changed plan
      - A bench that precharges the whole load to the previous output kicks the input by
        150 mV where the circuit, whose next-stage capacitor starts empty, kicks 239 mV
      - high
-     - The settle bench builds each slot from separate capacitors: Ci at the integrator's
-       held state, Cs and Cdac at their sampled charges and the next stage's capacitor empty
-       (parked at vcm). Ranking the loop's samples by their input kick and sizing the slew
-       rate from the largest one wait for the loop plan.
-     - tests/test_benches.py: an OTA macro-model whose whole load sits on its output, with
-       capacitor sets and states that differ in every slot, settles as the closed form with
-       an empty next-stage capacitor predicts, and a precharged one would differ by more than
-       1 ns. The plan's triples are not built yet (``boma:loop:requirements``,
-       ``boma:opamp:shared``)
+     - The plan ranks every record's samples by the input kick of the charge balance, with
+       the next stage's capacitor empty and, in i4, the quantizer's hold capacitor at its last
+       sample, and exports the three worst per slot. The settle bench runs them one after
+       another in one deck run, each from its own charges, and prints each slot's worst. The
+       slew requirement comes from the largest kick (Loop plan of the audio modulator,
+       "Requirements per amplifier and slot").
+     - tests/test_benches.py: an OTA macro-model for which an empty and a precharged
+       next-stage capacitor settle at 64.9 and 61.3 ns, either side of 63.1 ns, both through
+       settle.sp and both within 0.3 ns of the closed form; the worst of three states in both
+       orders. tests/test_loop_requirements.py: the kick of the finding's slot by hand (-0.346 V
+       empty, -0.215 V precharged). The sizer's use of the slew requirement is not built yet
+       (``boma:opamp:shared``)
    * - 14\. Sizing the planted phase-margin faults
      - The enlarged second-stage pair at 84 fingers still meets 55 deg (55.4 deg at ff 85 C)
      - high

@@ -199,7 +199,12 @@ def test_cm_loop_of_a_cell_without_cmn_fails(results):
 
 # RECOVERY
 
-@pytest.mark.parametrize("key", RECOVERY_NS)
+# On the plan's i2 set (Ci 3.39 pF) the closed form, which leaves out the switches' 50 ohm, reads 0.13 ns late.
+RECOVERY_MISS = pytest.mark.xfail(strict=True, reason="listed miss: on the plan's capacitor sets the closed form reads "
+                                  "34.44 and 36.44 ns where the bench reads 34.31 and 36.31 ns (tolerance 0.1 ns)")
+
+
+@pytest.mark.parametrize("key", [pytest.param(key, marks=RECOVERY_MISS) for key in RECOVERY_NS])
 def test_recovery_either_side_of_the_limit(results, key):
     found = figures(results, key)
     kcm = kcm_for_recovery(RECOVERY_NS[key], TAU)

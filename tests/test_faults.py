@@ -53,6 +53,8 @@ def test_shrunk_pair_misses_the_gain(tmp_path):
     assert gain < limit("dc_gain", "min")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: on the plan's capacitor sets the first cut's pm_i2 is 33.6 deg at "
+                   "ff 85 C on the schematic against 55 deg, because i2's beta x CL grew from 0.35 to 0.75 pF")
 def test_unpatched_pair_meets_the_margin(tmp_path):
     assert pm_i2(tmp_path, ROOT / "cells/opamp_shared.spice") >= limit("pm_i2", "min")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from boma.loop import LoopError, load, plan, write
+from boma.loop import LoopError, load, load_ports, plan, requirements, write
 from boma.loop.ntf import gain_at, optimal_zero_positions, out_of_band_gain, synthesize
 from boma.loop.scale import rescale
 from boma.loop.sim import Loop, update
@@ -159,10 +159,13 @@ def test_plan_clock_of_the_audio_modulator(audio4):
     assert clock["own_op_amp_stages"] == [1]
 
 
-def test_committed_plan_is_what_the_command_writes(tmp_path):
+def test_committed_plan_is_what_the_command_writes(tmp_path, monkeypatch):
     committed = json.loads(AUDIO4.read_text())
-    assert committed["generated_by"] == "boma-sizer loop --order 4 --osr 128 --bw 20e3 --shared-from 2 -o plans/audio4.json"
+    assert committed["generated_by"] == ("boma-sizer loop --order 4 --osr 128 --bw 20e3 --shared-from 2 "
+                                         "--ports plans/opamp_shared_ports.json -o plans/audio4.json")
     fresh = plan(order=4, osr=128, bw=20e3, shared_from=2)
+    monkeypatch.chdir(ROOT)
+    fresh.update(requirements(fresh, load_ports("plans/opamp_shared_ports.json")))
     write(fresh, tmp_path / "plan.json", committed["generated_by"])
     _assert_close(json.loads((tmp_path / "plan.json").read_text()), committed, "")
 
@@ -175,7 +178,11 @@ SWEEP_TOLERANCE = {"sqnr_db": 1.0, "sndr_db": 1.0, "peak_sqnr_db": 1.0, "peak_sn
                    "sqnr_db_at_minus6dbfs": 1.0, "swing_v": 0.01, "swing_v_at_minus6dbfs": 0.01,
                    "largest_swing_v": 0.01, "v": 0.01}
 SCALED = {"coefficients", "cs_over_ci", "cdac_over_ci", "cres_over_ci"}
-CHAOTIC = {"record", "sample", "swing_record", "first_runaways", "runaway_records"}
+# The requirements follow from the scaled coefficients and from the largest steps, moves and kicks of the set, so
+# their figures carry the coefficients' tolerance; the start states are compared by type.
+REQUIREMENTS = {"ports", "polarity_scale", "capacitors", "noise", "drawn_loop", "amplifiers", "current_model",
+                "first_gbw_hz"}
+CHAOTIC = {"record", "sample", "swing_record", "first_runaways", "runaway_records", "start_states"}
 
 
 def _assert_close(fresh, committed, path, tolerance=None):
@@ -185,7 +192,8 @@ def _assert_close(fresh, committed, path, tolerance=None):
         assert isinstance(fresh, dict) and fresh.keys() == committed.keys(), path
         for key in committed:
             _assert_close(fresh[key], committed[key], f"{path}.{key}",
-                          "scaled" if key in SCALED else SWEEP_TOLERANCE.get(key, tolerance))
+                          "scaled" if key in SCALED or (not path and key in REQUIREMENTS)
+                          else SWEEP_TOLERANCE.get(key, tolerance))
     elif isinstance(committed, list):
         assert isinstance(fresh, list) and len(fresh) == len(committed), path
         for index, (new, old) in enumerate(zip(fresh, committed)):

@@ -11,7 +11,7 @@ vck4 ck4 0 pulse(0 1 9.860625e-08 1.0e-10 1.0e-10 9.555625e-08 1.953125e-07)
 vck5 ck5 0 pulse(0 1 6.605417e-08 1.0e-10 1.0e-10 1.281083e-07 1.953125e-07)
 vck6 ck6 0 pulse(0 1 1.311583e-07 1.0e-10 1.0e-10 1.281083e-07 1.953125e-07)
 vck7 ck7 0 pulse(0 1 9.500000e-10 1.0e-10 1.0e-10 1.281083e-07 1.953125e-07)
-bin in 0 v = 3.007123e-01 * sin(1.256637e+05 * (floor(time / 1.953125e-07) * 1.953125e-07 + 9.665625e-08))
+bin in 0 v = 6.014247e-01 * sin(1.256637e+05 * (floor(time / 1.953125e-07) * 1.953125e-07 + 9.665625e-08))
 e1 o1 0 0 g1 1e+08
 ci1 g1 o1 1.000000e-12
 esh osh 0 0 gsh 1e+08
@@ -24,7 +24,7 @@ s4 b3 osh ck1 0 swm
 ci4 a4 b4 1.000000e-12
 s5 a4 gsh ck2 0 swm
 s6 b4 osh ck2 0 swm
-cs1 s1t s1b 1.245957e-13
+cs1 s1t s1b 6.229785e-14
 s7 s1t in ck3 0 swm
 s8 s1b 0 ck3 0 swm
 s9 s1t 0 ck4 0 swm
@@ -35,8 +35,8 @@ s11 r1t oshn ck0 0 swm
 s12 r1b 0 ck0 0 swm
 s13 r1t 0 ck4 0 swm
 s14 r1b g1 ck4 0 swm
-cd1 d1t d1b 1.245957e-13
-bd1 d1v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
+cd1 d1t d1b 6.229785e-14
+bd1 d1v 0 v = 1.200000e+00 * (2 * u(v(bit)) - 1)
 s15 d1t d1v ck4 0 swm
 s16 d1b g1 ck4 0 swm
 s17 d1t 0 ck3 0 swm
@@ -46,8 +46,8 @@ s19 s2t o1 ck4 0 swm
 s20 s2b 0 ck4 0 swm
 s21 s2t 0 ck0 0 swm
 s22 s2b gsh ck0 0 swm
-cd2 d2t d2b 1.795217e-13
-bd2 d2v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
+cd2 d2t d2b 8.976085e-14
+bd2 d2v 0 v = 1.200000e+00 * (2 * u(v(bit)) - 1)
 s23 d2t d2v ck0 0 swm
 s24 d2b gsh ck0 0 swm
 s25 d2t 0 ck5 0 swm
@@ -62,8 +62,8 @@ s31 r3t oshn ck2 0 swm
 s32 r3b 0 ck2 0 swm
 s33 r3t 0 ck1 0 swm
 s34 r3b gsh ck1 0 swm
-cd3 d3t d3b 3.091727e-13
-bd3 d3v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
+cd3 d3t d3b 1.545863e-13
+bd3 d3v 0 v = 1.200000e+00 * (2 * u(v(bit)) - 1)
 s35 d3t d3v ck1 0 swm
 s36 d3b gsh ck1 0 swm
 s37 d3t 0 ck6 0 swm
@@ -73,8 +73,8 @@ s39 s4t osh ck1 0 swm
 s40 s4b 0 ck1 0 swm
 s41 s4t 0 ck2 0 swm
 s42 s4b gsh ck2 0 swm
-cd4 d4t d4b 3.143901e-13
-bd4 d4v 0 v = 6.000000e-01 * (2 * u(v(bit)) - 1)
+cd4 d4t d4b 1.571951e-13
+bd4 d4v 0 v = 1.200000e+00 * (2 * u(v(bit)) - 1)
 s43 d4t d4v ck2 0 swm
 s44 d4b gsh ck2 0 swm
 s45 d4t 0 ck7 0 swm

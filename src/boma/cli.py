@@ -40,6 +40,12 @@ def _parser():
                       help="run a plan's ideal switched-capacitor network in ngspice and compare it with the numpy loop")
     loop.add_argument("--periods", type=int, default=300)
     loop.add_argument("--folder", help="run folder of the second simulation")
+    loop.add_argument("--ports", metavar="JSON",
+                      help="the op-amp's input and output capacitance and input noise; adds capacitors and per-slot "
+                           "requirements to the plan")
+    loop.add_argument("--snr-db", type=float, default=92.0, help="peak SNR that the noise budget is sized for")
+    loop.add_argument("--plan", metavar="PLAN", help="a plan with requirements, to write --capsets from")
+    loop.add_argument("--capsets", metavar="INC", help="write the settle bench's capacitor sets and start states")
 
     lut = commands.add_parser("lut", help="gm/ID tables from batch ngspice sweeps")
     lut.add_argument("--vdd", type=float, default=1.2)
@@ -133,7 +139,7 @@ def _lookup(arguments):
 
 
 def _loop(arguments):
-    from .loop import LoopError, load, plan, write
+    from .loop import LoopError, capsets, load, load_ports, plan, requirements, write
     from .loop.deck import second_simulation
     from .spice import SpiceError
 
@@ -146,18 +152,35 @@ def _loop(arguments):
             result = second_simulation(data, timing, coefficients, folder, arguments.periods, arguments.second_sim)
             print(_second_sim_report(result))
             return 0 if second_sim_passes(result) else 1
+        if arguments.plan:
+            if not arguments.capsets:
+                raise LoopError("--plan needs --capsets, the file to write from it")
+            data, _, _ = load(arguments.plan)
+            capsets.write(data, arguments.capsets, arguments.plan)
+            print(f"wrote {arguments.capsets} from {arguments.plan}")
+            return 0
+        ports = load_ports(arguments.ports) if arguments.ports else None
         result = plan(order=arguments.order, osr=arguments.osr, bw=arguments.bw,
                       shared_from=arguments.shared_from, hinf=arguments.hinf)
+        if ports is not None:
+            result.update(requirements(result, ports, snr_db=arguments.snr_db))
+        elif arguments.capsets:
+            raise LoopError("--capsets needs --ports, because the capacitors come from the op-amp's figures")
+        # everything is computed before the first file is written
+        sets = capsets.text(result, arguments.output or "the plan", arguments.capsets) if arguments.capsets else None
     except (LoopError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    if arguments.output:
-        command = "boma-sizer loop " + " ".join(sys.argv[2:]) if arguments.command_line is None else arguments.command_line
-        try:
+    try:
+        if arguments.output:
+            command = "boma-sizer loop " + " ".join(sys.argv[2:]) if arguments.command_line is None else arguments.command_line
             write(result, arguments.output, command)
-        except OSError as error:
-            print(f"error: cannot write {arguments.output}: {error}", file=sys.stderr)
-            return 2
+        if sets is not None:
+            from .files import write_atomic
+            write_atomic(Path(arguments.capsets), sets)
+    except OSError as error:
+        print(f"error: cannot write {arguments.output or arguments.capsets}: {error}", file=sys.stderr)
+        return 2
     print(_plan_report(result))
     return 0
 
@@ -188,7 +211,39 @@ def _plan_report(data):
                  f"{sweep['max_stable_dbfs']:g} dBFS, scaled at {scaling['scaled_at_dbfs']:g} dBFS")
     lines.append(f"peak SQNR {sweep['peak_sqnr_db']:.1f} dB at {sweep['peak_at_dbfs']} dBFS "
                  f"(-6 dBFS: {sweep['sqnr_db_at_minus6dbfs']:.1f} dB)")
+    if "amplifiers" in data:
+        lines += _requirements_report(data)
     return "\n".join(lines)
+
+
+def _requirements_report(data):
+    noise, chosen = data["noise"], data["polarity_scale"]["chosen"]
+    lines = [f"noise budget {noise['snr_db']:g} dB at {noise['amplitude_dbfs']:g} dBFS: "
+             f"{noise['total_v2']:.3g} V2 in band, predicted SNR {noise['predicted_snr_db']:.2f} dB",
+             f"last two stages scaled {chosen['scale'][0]:g} and {chosen['scale'][1]:g}, polarity "
+             + " ".join(f"x{k}{'+' if v > 0 else '-'}" for k, v in chosen["polarity"].items())
+             + f", settling demand {chosen['demand']:.3f} of the natural plan's",
+             "stage  unit_fF   Ci  Cs  Cdac  Cres   Ci_pF    Cs_pF"]
+    for row in data["capacitors"]["stages"]:
+        lines.append(f"{row['stage']:>5}  {row['unit_f'] * 1e15:8.2f} {row['ci']:>4} {row['cs']:>3} {row['cdac']:>5} "
+                     f"{row['cres']:>5} {row['ci_f'] * 1e12:7.3f} {row['cs_f'] * 1e12:8.4f}")
+    lines.append("amp      window_ns  beta    CL_fF   dVo_V   move_V  kick_V  GBW_MHz  SR_step  SR_kick (V/us)")
+    for row in data["amplifiers"]["own"]:
+        lines.append(f"own {row['stage']}    {row['window_ns']:8.2f}  {row['beta']:.4f} "
+                     f"{(row['cl_f'] or 0) * 1e15:8.1f}  {row['dvo_v']:.4f}     -       -     "
+                     f"{row['gbw_hz'] / 1e6:7.2f}  {row['slew_step_v_per_s'] / 1e6:7.2f}     -")
+    shared = data["amplifiers"]["shared"]
+    for slot, row in shared["slots"].items():
+        lines.append(f"shared {slot} {row['window_ns']:8.2f}  {row['beta']:.4f} {row['cl_f'] * 1e15:8.1f}  "
+                     f"{row['dvo_v']:.4f}  {row['move_v']:.4f}  {row['kick_v']:.4f}  {row['gbw_hz'] / 1e6:7.2f}  "
+                     f"{row['slew_step_v_per_s'] / 1e6:7.2f}  {row['slew_kick_v_per_s'] / 1e6:7.2f}")
+    worst = shared["worst"]
+    lines.append(f"worst slots: GBW {worst['gbw']}, slew {worst['slew']}, phase margin {worst['phase_margin']}, "
+                 f"settling {worst['settling']}; A0 at least {shared['a0_min_db']:.2f} dB for both op-amps")
+    for law, row in data["current_model"].items():
+        lines.append(f"current model ({law}): {row['ours']:.3f} against {row['conventional']:.3f} first op-amp "
+                     f"units for one op-amp per stage, ratio {row['ratio']:.3f}")
+    return lines
 
 
 def _second_sim_report(result):

@@ -1,4 +1,4 @@
 from .ntf import LoopError
-from .plan import load, plan, write
+from .plan import load, load_ports, plan, requirements, write
 
-__all__ = ["LoopError", "load", "plan", "write"]
+__all__ = ["LoopError", "load", "load_ports", "plan", "requirements", "write"]

@@ -7,17 +7,17 @@ from pathlib import Path
 import numpy as np
 
 from ..files import write_atomic
-from . import records, spectrum
+from . import budget, caps, current, records, spectrum
 from .ntf import HINF, LoopError, inband_noise_power
 from .scale import peaks, rescale, tone
 from .sim import Loop
-from .topology import Coefficients, Timing, realise
+from .topology import NONOVERLAP, Coefficients, Timing, realise
 
 BAND_LOW = 20.0  # Hz
 POINTS = 2 ** 16
 SWEEP_DBFS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -16, -12, -10, -8, -7, -6, -5, -4, -3, -2, -1)
 TONE = 0.3  # test tone as a fraction of the band edge
-VREF = 0.6  # V, differential DAC level, equal to the op-amp's peak differential output
+VREF = 1.2  # V, differential DAC level and input full scale, the supply across each capacitor pair
 SWING = 0.5  # V, peak differential state after scaling
 RANGE = 0.6  # V, peak differential output of the op-amp (1.2 Vpp at 1.2 V)
 
@@ -248,3 +248,219 @@ def load(path):
     if slot != timing.slot:
         raise LoopError(f"plan file {path} is garbled: its slot does not follow from order and --shared-from")
     return data, timing, coefficients
+
+
+# REQUIREMENTS
+
+SCALES = ((1.0, 1.0), (1.0, 0.75), (1.0, 0.5), (0.75, 1.0), (0.75, 0.75), (0.75, 0.5))  # of the last two stages
+PREFERENCE = 0.01  # a candidate must lower the demand by more than this to displace a larger scale
+QUANTIZER_CAP = 50e-15  # F per side, the quantizer's hold capacitor until the quantizer is sized
+PLAN_KEYS = ("order", "osr", "bw_hz", "shared_from", "clock", "coefficients", "stages", "scaling", "sweep")
+
+
+def _plan_parts(data):
+    if not isinstance(data, dict):
+        raise LoopError("the requirements step needs a loop plan, got no object")
+    missing = [key for key in PLAN_KEYS if key not in data]
+    if missing:
+        raise LoopError(f"the requirements step needs a plan with coefficients and swings; it lacks {', '.join(missing)}")
+    stages = data["stages"]
+    if not isinstance(stages, list) or not stages or any(not isinstance(s, dict) or "swing_v" not in s for s in stages):
+        raise LoopError("the requirements step needs the plan's swing of every stage")
+    timing = Timing(data["order"], data["shared_from"])
+    if not isinstance(data["coefficients"], dict):
+        raise LoopError("the plan's coefficients are garbled")
+    coefficients = Coefficients.from_dict(data["coefficients"])
+    if len(coefficients.a) != timing.order or len(coefficients.c) != timing.order - 1:
+        raise LoopError(f"the plan's coefficients do not fit order {timing.order}")
+    if not coefficients.b > 0 or any(not x > 0 for x in coefficients.c):
+        raise LoopError("the plan's input and interstage coefficients must be positive")
+    try:
+        scaling, sweep_data = data["scaling"], data["sweep"]
+        first, last = (int(x) for x in sweep_data["band_bins"])
+        figures = {name: float(value) for name, value in (
+            ("vref", scaling["vref_v"]), ("swing", scaling["swing_target_v"]), ("range", scaling["op_amp_range_v"]),
+            ("scaled_at", scaling["scaled_at_dbfs"]), ("stable", sweep_data["max_stable_dbfs"]),
+            ("peak_sqnr", sweep_data["peak_sqnr_db"]), ("peak_at", sweep_data["peak_at_dbfs"]),
+            ("points", sweep_data["points"]))}
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"the plan's scaling or sweep is garbled: {error}") from None
+    return timing, coefficients, (first, last), figures
+
+
+def _windows(timing, ts):
+    edges = 2 * NONOVERLAP
+    return {stage: (ts / 2 if stage in timing.own else ts * float(timing.slot)) - edges
+            for stage in range(1, timing.order + 1)}
+
+
+def _scaled(coefficients, order, f_before, f_last):
+    factors = [1.0] * order
+    factors[-1] = f_last
+    if order >= 3:
+        factors[-2] = f_before
+    return rescale(coefficients, factors)
+
+
+def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, tolerance=caps.TOLERANCE,
+                 ceiling=caps.CEILING, quantizer_cap=QUANTIZER_CAP, scales=SCALES):
+    """Capacitors, noise budget, polarity and scale, and per amplifier and slot the feedback factor, load, step,
+    move, input kick, GBW, slew rate and gain that the op-amps are sized to; returns the plan's new sections."""
+    timing, raw, (first, last), figures = _plan_parts(data)
+    if not isinstance(ports, caps.Ports):
+        raise LoopError("the requirements step needs the op-amp's port figures (Cin, Cout, noise)")
+    _positive("quantizer hold capacitor", quantizer_cap)
+    osr, bw, order = int(data["osr"]), float(data["bw_hz"]), timing.order
+    fs = 2 * osr * bw
+    ts = 1 / fs
+    windows = _windows(timing, ts)
+    vref, points, amplitude = figures["vref"], int(figures["points"]), figures["scaled_at"]
+    record_set = records.record_set(first, last)
+    quantization = caps.signal_power(vref, figures["peak_at"]) / 10 ** (figures["peak_sqnr"] / 10)
+    shared = timing.shared
+
+    def sized(coefficients):
+        return caps.size(Loop(timing, coefficients), osr, fs, bw, BAND_LOW, vref, figures["stable"], quantization,
+                         ports, windows, budget.ALPHA, snr_db, shares, unit, tolerance, ceiling)
+
+    def betas(stages):
+        by = {s.stage: s for s in stages}
+        return {k: budget.beta_of(by[k].farads("ci"), by[k].farads("cs"), by[k].farads("cdac"),
+                                  by[k].farads("cres"), ports.cin) for k in range(1, order + 1)}
+
+    # POLARITY AND SCALE
+    candidates, reference = [], None
+    for f_before, f_last in scales:
+        coefficients = _scaled(raw, order, f_before, f_last)
+        found = records.survey(Loop(timing, coefficients), record_set, [amplitude], points)
+        if found.runaway_count()[0]:
+            raise LoopError(f"records run away at {amplitude:g} dBFS with the last stages scaled {f_before:g}, {f_last:g}")
+        same, _ = records.largest(found, "moves", 0)
+        inverted, _ = records.largest(found, "moves_inverted", 0)
+        slot_betas = {k: b for k, b in betas(sized(coefficients)[0]).items() if k in shared}
+        for polarity in budget.patterns(shared):
+            moves = budget.moves_for(polarity, shared, same * vref, inverted * vref)
+            if reference is None:
+                reference = budget.demand(slot_betas, moves, (1.0, 1.0))[1]
+            value, _ = budget.demand(slot_betas, moves, reference)
+            candidates.append({"scale": [f_before, f_last], "polarity": {str(k): v for k, v in polarity.items()},
+                               "least_beta": min(slot_betas.values()),
+                               "moves_v": {f"i{k}": m for k, m in moves.items()}, "demand": value})
+    least = min(c["demand"] for c in candidates)
+    chosen = next(c for c in candidates if c["demand"] <= least * (1 + PREFERENCE))
+    polarity = {int(k): v for k, v in chosen["polarity"].items()}
+    coefficients = _scaled(raw, order, *chosen["scale"])
+
+    # CAPACITORS AND THE LOOP THEY DRAW
+    stages, noise = sized(coefficients)
+    loop, radius = caps.drawn_loop(timing, coefficients, stages)
+    drawn = loop.coefficients
+    found = records.survey(loop, record_set, [amplitude], points, locate=True)
+    if found.runaway_count()[0]:
+        raise LoopError(f"{found.runaway_count()[0]} records run away at {amplitude:g} dBFS on the drawn capacitor set")
+    peaks_v, _ = records.largest(found, "peaks", 0)
+    steps_v, _ = records.largest(found, "steps", 0)
+    same, _ = records.largest(found, "moves", 0)
+    inverted, _ = records.largest(found, "moves_inverted", 0)
+    moves = budget.moves_for(polarity, shared, same * vref, inverted * vref)
+    if max(peaks_v) * vref > figures["range"]:
+        raise LoopError(f"the drawn loop swings {max(peaks_v) * vref:.3f} V, past the op-amp's {figures['range']:g} V")
+    figures_built, _, stable_built, _ = sweep(loop, SWEEP_DBFS, *_band(fs, points, bw)[2:], points, fs, bw)
+
+    # PER AMPLIFIER AND SLOT
+    by = {s.stage: s for s in stages}
+    slot_betas = betas(stages)
+    weights, rows = {}, {}
+    for stage in shared:
+        s = by[stage]
+        cnext = by[stage + 1].farads("cs") if stage < order else quantizer_cap
+        beta = slot_betas[stage]
+        cl = budget.load_of(s.farads("ci"), beta, cnext, ports.cout)
+        weights[f"i{stage}"] = budget.kick_weights(s.farads("ci"), s.farads("cs"), s.farads("cdac"), s.farads("cres"),
+                                                   ports.cin, ports.cout, cnext)
+        gbw = budget.gbw_hz(beta, windows[stage])
+        rows[f"i{stage}"] = {"stage": stage, "window_ns": windows[stage] * 1e9, "beta": beta, "cnext_f": cnext,
+                             "cl_f": cl, "beta_cl_f": beta * cl, "cl_over_beta_f": cl / beta,
+                             "dvo_v": float(steps_v[stage - 1] * vref), "move_v": moves[stage], "gbw_hz": gbw,
+                             "slew_step_v_per_s": budget.slew_v_per_s(gbw, beta, steps_v[stage - 1] * vref),
+                             "slew_move_v_per_s": budget.slew_v_per_s(gbw, beta, moves[stage])}
+    kicked = budget.kicks(loop, record_set, amplitude, points, weights, polarity, vref)
+    for slot, row in rows.items():
+        row["kick_v"] = kicked[slot]["largest_kick_v"]
+        row["slew_kick_v_per_s"] = 2 * math.pi * row["gbw_hz"] * row["kick_v"]
+    picks = budget.pick_worst(rows)
+    a0 = budget.a0_min(osr)
+
+    one = by[1]
+    beta1 = slot_betas[1]
+    cl1 = budget.load_of(one.farads("ci"), beta1, by[2].farads("cs") if order >= 2 else quantizer_cap, ports.cout)
+    gbw1 = budget.gbw_hz(beta1, windows[1])
+    own = [{"stage": k, "window_ns": windows[k] * 1e9, "beta": slot_betas[k], "cl_f": cl1 if k == 1 else None,
+            "dvo_v": float(steps_v[k - 1] * vref), "gbw_hz": budget.gbw_hz(slot_betas[k], windows[k]),
+            "slew_step_v_per_s": budget.slew_v_per_s(budget.gbw_hz(slot_betas[k], windows[k]), slot_betas[k],
+                                                     steps_v[k - 1] * vref)} for k in timing.own]
+    loads = [cl1] + [rows[f"i{k}"]["cl_f"] for k in range(2, order + 1)] if timing.own == [1] else None
+    ratio = {}
+    if loads is not None:
+        beta_list = [slot_betas[k] for k in range(1, order + 1)]
+        for law in current.LAWS:
+            found_current = current.integrator_current(timing, fs, law, "switch_closed", beta_list, loads)
+            ratio[law] = {"ours": found_current.ours, "conventional": found_current.conventional,
+                          "ratio": found_current.ours / found_current.conventional}
+    worst_gbw = rows[picks["gbw"]]["gbw_hz"]
+    return {
+        "ports": {"source": ports.source, "cin_f": ports.cin, "cout_f": ports.cout,
+                  "noise_band_v2_per_hz": ports.noise_band, "noise_white_v2_per_hz": ports.noise_white},
+        "polarity_scale": {"scales": [list(x) for x in scales], "candidates": candidates,
+                           "chosen": chosen, "preference": PREFERENCE},
+        "capacitors": {
+            "unit_um": caps.UNIT_UM, "unit_f": unit, "unit_sigma": caps.UNIT_SIGMA, "tolerance": tolerance,
+            "ceiling_f": ceiling, "quantizer_hold_f": quantizer_cap,
+            "stages": [{"stage": s.stage, "unit_f": s.unit, "ci": s.ci, "cs": s.cs, "cdac": s.cdac, "cres": s.cres,
+                        "ci_f": s.farads("ci"), "cs_f": s.farads("cs"), "cdac_f": s.farads("cdac"),
+                        "cres_f": s.farads("cres")} for s in stages],
+            "coefficients": drawn.as_dict(), "largest_pole_radius": radius,
+            "resonators_left_out": [k for k, v in drawn.g.items() if v == 0],
+        },
+        "noise": noise,
+        "drawn_loop": {"sqnr_db": [round(float(x), 2) for x in figures_built["sqnr_db"]],
+                       "stable": [bool(x) for x in stable_built],
+                       "peaks_v": [float(x * vref) for x in peaks_v]},
+        "amplifiers": {
+            "own": own,
+            "shared": {"slots": rows, "worst": picks, "gbw_hz": worst_gbw,
+                       "slew_v_per_s": rows[picks["slew"]]["slew_kick_v_per_s"],
+                       "a0_min": a0, "a0_min_db": 20 * math.log10(a0)},
+            "alpha": budget.ALPHA, "a0_min": a0, "a0_min_db": 20 * math.log10(a0),
+        },
+        "start_states": {slot: value["states"] for slot, value in kicked.items()},
+        "current_model": ratio,
+        "first_gbw_hz": gbw1,
+    }
+
+
+PORT_KEYS = {"cin": "cin_f", "cout": "cout_f", "noise_band": "noise_band_v2_per_hz",
+             "noise_white": "noise_white_v2_per_hz"}
+
+
+def load_ports(path):
+    """The op-amp's port figures from the file that `python -m boma.opamp.ports` writes."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise LoopError(f"ports file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LoopError(f"ports file {path} is garbled: {error}") from None
+    if not isinstance(data, dict):
+        raise LoopError(f"ports file {path} is garbled: it holds no JSON object")
+    missing = [key for key in PORT_KEYS.values() if key not in data]
+    if missing:
+        raise LoopError(f"ports file {path} lacks {', '.join(missing)}")
+    values = {}
+    for name, key in PORT_KEYS.items():
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LoopError(f"ports file {path} is garbled: {key} is not a number")
+        values[name] = float(value)
+    return caps.Ports(**values, source=str(path))

@@ -3,8 +3,9 @@ import numpy as np
 from .ntf import LoopError
 
 
-def update(timing, coefficients, x_prev, bits, u):
-    """One period of the clock plan: stage outputs x[n] from x[n-1], bits[d-1] = v[n-d] and u[n]."""
+def update(timing, coefficients, x_prev, bits, u, inject=None):
+    """One period of the clock plan: stage outputs x[n] from x[n-1], bits[d-1] = v[n-d] and u[n]; inject adds a
+    charge, in units of the stage's output, to the integration of the stages that it names."""
     a, b, c, g = coefficients.a, coefficients.b, coefficients.c, coefficients.g
     x = [None] * timing.order
 
@@ -19,6 +20,8 @@ def update(timing, coefficients, x_prev, bits, u):
         if stage in timing.resonators:
             source = x[k + 1] if timing.resonator_delay(stage) == 0 else x_prev[k + 1]
             total = total - g[stage] * source
+        if inject:
+            total = total + inject.get(stage, 0.0)
         x[k] = total
     return x
 

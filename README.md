@@ -45,6 +45,17 @@ slope against OSR and a second simulation of the same ideal switched-capacitor n
 ngspice (`boma-sizer loop --second-sim PLAN`), whose deck for plans/audio4.json is
 benches/loop/audio4.sp.
 
+Given the shared op-amp's input and output capacitance and input noise (`--ports`, from an
+.op and a .noise run of the committed schematic), the plan adds the capacitors: stage 1's
+from kT/C for a 92 dB peak SNR budget, the later stages' from their noise shares, each a
+whole number of its stage's unit of cap_mim_m3_1. It chooses the output polarity and the
+scale of the last two stages for the least settling demand, and gives every amplifier and
+slot its feedback factor, load, step, move, input kick, GBW, slew rates and gain floor, with
+the worst slot of each requirement and the settle bench's three worst start states per
+slot (benches/opamp_shared/capsets.inc, `make capsets`). Its own checks add the current
+model of the shared-amplifier paper (`boma.loop.current`) and the first integrator's noise
+as trnoise sources against .noise (`make noisecheck`).
+
 The gm/ID tables (`boma-sizer lut`) hold ID, gm, gds, gmb, the capacitances, Vth, Vdsat
 and the thermal and flicker noise densities of one finger of nfet_01v8_lvt and
 pfet_01v8_lvt on a grid of L, finger width, VGS, VDS and VSB, one table per corner and
@@ -59,7 +70,7 @@ capacitance at a point given by VGS or by gm/ID, only inside the grid, and
 points at every corner and temperature and against pygmid's Lookup, which reads our
 starter-kit export. "gm/ID tables" (doc/) describes the format, the checks and the budget.
 
-The capacitors and op-amp requirements in the plan, sizing from the plan (`opamp`), the
+Sizing from the plan (`opamp`), the
 before-and-after report (`verify`), the views and the quantizer are not built yet. Those
 commands exist and exit with status 2. signoff/pending lists every
 part that is still open, one row each, and `make pending` prints it.
@@ -97,10 +108,13 @@ make test
 | lutcheck | compares the tables in build/lut/ with direct operating points at every corner and temperature |
 | lutplots | redraws the three PNG plots of the table document from build/lut/ (doc extra) |
 | lutbench | times the whole grid against one run per L and VSB point, at the core count and at 2 workers |
-| plan | writes the committed loop plan plans/audio4.json |
+| ports | writes plans/opamp_shared_ports.json, the op-amp's Cin, Cout and input noise from the committed schematic |
+| plan | writes the committed loop plan plans/audio4.json, with its capacitors and requirements |
+| capsets | writes benches/opamp_shared/capsets.inc, the settle bench's capacitor sets and start states, from the plan |
+| noisecheck | runs the first integrator's noise as trnoise sources against .noise on the plan's Cs1 |
 | loopdeck | writes the committed second-simulation deck benches/loop/audio4.sp from the plan |
 | secondsim | runs the second simulation of plans/audio4.json in ngspice and compares it with the numpy loop |
-| plots | redraws the two PNG plots of the loop document (needs the doc extra, `pip install -e '.[doc]'`) |
+| plots | redraws the three PNG plots of the loop document (needs the doc extra, `pip install -e '.[doc]'`) |
 | prelayout | runs every bench on the schematic at the nine corner and temperature points and prints the worst figure of each row |
 | signoff | runs `signoff run signoff/opamp_shared.toml` |
 | pending | prints signoff/pending |

@@ -7,11 +7,14 @@ that will size it from the loop plan exists. Its sizes are in
 cells/opamp_shared.sizes.toml; the schematic cells/opamp_shared.spice and the layout are
 both generated from that file (`make cells layout`).
 
-Verdict of the signoff run on this design: **SIGNOFF OPEN**. DRC, LVS and extraction are
-clean; 11 of the 17 binding rows are met after extraction at all nine points and over
-mismatch; the three settling rows (worst 68.6 and 71.5 ns against 63.1 ns) and the three
-mismatch rows of the common mode (worst 10.9 mV against 10 mV, 1 or 2 of 40 samples out)
-are not, and stand in signoff/pending with their best figures.
+Verdict of the signoff run on this design with the provisional capacitor sets: **SIGNOFF
+OPEN**. DRC, LVS and extraction are clean; 11 of the 17 binding rows are met after
+extraction at all nine points and over mismatch; the three settling rows (worst 68.6 and
+71.5 ns against 63.1 ns) and the three mismatch rows of the common mode (worst 10.9 mV
+against 10 mV, 1 or 2 of 40 samples out) are not. The figures below are of those sets. The
+loop plan's own sets replaced them on 2026-12-24, and the first cut, compensated for the
+provisional sets, then misses its phase-margin rows as well ("On the plan's capacitor
+sets" below). Every row that it misses stands in signoff/pending with its figure.
 
 ## Circuit
 
@@ -234,6 +237,54 @@ settling time of i2 is 40.4 ns at tt 27 C and 49.3 ns at ss 85 C; with the move 
 53.0 and 66.4 ns (runs of 2026-12-23: the settle bench as committed, and the same bench
 with x_prev set to x_held in a copy of benches/opamp_shared/capsets.inc). The move costs
 12.6 ns at tt 27 C and 17.1 ns at ss 85 C, and turns a pass into a miss at ss 85 C.
+
+## On the plan's capacitor sets
+
+The loop plan now writes benches/opamp_shared/capsets.inc (Loop plan of the audio
+modulator, "Capacitors and noise"), and the settle bench starts each slot from the plan's
+three worst loop states. The sets are lighter in load but higher in beta than the
+provisional ones, which were 0.25, 0.25 and 0.5 pF (Cs, Cdac, Ci) in every slot:
+
+| slot | Cs, Cdac, Ci, next | beta | CL | beta x CL |
+|---|---|---|---|---|
+| provisional, i2 and i3 | 250, 250, 500, 350 fF | 0.47 | 744 fF | 350 fF |
+| plan, i2 | 565, 308, 3388, 91 fF | 0.78 | 954 fF | 748 fF |
+| plan, i3 | 91, 39, 340, 139 fF | 0.64 | 392 fF | 249 fF |
+| plan, i4 | 139, 37, 462, 50 fF | 0.66 | 337 fF | 222 fF |
+
+beta and CL here take the port figures of `make ports` (Cin 64 fF, Cout 129 fF). A higher
+beta moves the loop's crossover up, towards the fold-node pole that already set the first
+cut's margin, and i2 doubles beta x CL as well, because stage 2's capacitors are sized by
+kT/C. The rows that moved, worst over the nine points (schematic: `make prelayout`;
+extracted: `signoff run` with parasitics = "c"; both runs of 2026-12-24 on the same
+schematic and layout):
+
+| row | provisional, extracted | plan, schematic | plan, extracted | extracted: points out |
+|---|---|---|---|---|
+| settle_i2 | 68.59 ns (ss 85 C) | 98.84 ns (ff 27 C) | 190.9 ns (tt 27 C), no value at ff | 6 of 6 measured |
+| settle_i3 | 68.59 ns (ss 85 C) | 49.83 ns (ss 85 C) | 83.1 ns (tt 27 C), no value at ff | 6 of 6 measured |
+| settle_i4 | 71.50 ns (ss 85 C) | 53.56 ns (ss 85 C) | 93.1 ns (tt 27 C), no value at ff | 6 of 6 measured |
+| pm_i2 | 60.06 deg (ff 85 C) | 28.31 deg (ff -40 C) | 10.82 deg (ff -40 C) | 9 of 9 |
+| pm_i3 | 60.06 deg (ff 85 C) | 63.84 deg (ff 85 C) | 52.97 deg (ff 27 C) | 3 of 9 |
+| pm_i4 | 63.88 deg (ff 85 C) | 64.29 deg (ff 85 C) | 51.98 deg (ff 27 C) | 3 of 9 |
+| cm_i3 | 5.68 mV (ff 85 C) | 5.07 mV (ff 85 C) | 6.16 mV (ff 85 C) | 0 of 9 |
+| cm_i3_mc | 10.57 mV | not run | 10.75 mV (sample 15) | 2 of 40 |
+| cm_i4_mc | 10.44 mV, 2 out | not run | 10.43 mV (sample 20) | 3 of 40 |
+| pm_cm_i2 | 52.85 deg (ff 85 C) | not run | 50.64 deg (ff 85 C) | 0 of 9 |
+| cm_recovery_i3 | 18.75 ns (ff 85 C) | not run | 13.70 ns (ff 85 C) | 0 of 9 |
+
+dc_gain, swing, swing_mc, cm_i2, cm_i4, cm_i2_mc, supply_current and the start-up rows did
+not move beyond the last digit. At the three ff points the extracted op-amp rings in i2's
+network, so integrator 3's second and third states, which start from a copy of that
+network, never reach their start and the settle bench gives no value there. On the
+schematic i3 and i4 now settle in 50 and 54 ns, 13 ns faster than on the provisional
+sets, but extraction costs them 33 to 40 ns, where it cost the provisional sets 2 to 4 ns
+at their worst point. i2 misses on both.
+
+With pm_i2 failing without any patch, the two faults planted on it (the enlarged and the
+shrunk second-stage pair) can catch nothing, and signoff lists both. The compensation for
+the plan's betas, and the settling on its triples, are the second cut's and the sizer's
+work; the first cut is left as drawn.
 
 ## What is not met, and why
 
