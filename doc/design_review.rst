@@ -35,7 +35,8 @@ First review
      - The first cut takes the worst slot by beta x CL in the hand calculation (Shared
        op-amp, first cut: "Hand calculation"). The phases bench measures every slot; with
        the provisional sets i2 and i3 are the worst at every point.
-     - pm_i2, pm_i3 and pm_i4 in ``signoff run``. The plan's picker takes the largest
+     - pm_i2, pm_i3 and pm_i4 in ``signoff run``, which the first cut misses on the plan's
+       capacitor sets (``opamp_shared:spec:pm_i2`` and the next two rows). The plan's picker takes the largest
        beta x CL, and tests/test_loop_requirements.py holds the failing case (beta 0.45, 0.59,
        0.59 and CL 0.72, 0.66, 0.41 pF must give i3) in both slot orders. The sizer's use of
        the pick is not built yet (``boma:opamp:shared``)
@@ -209,8 +210,9 @@ Review of the changed plan
        48.7 deg at ff 85 C on the schematic (the phases bench, run of 2026-12-23). The shrunk pair stays in as a listed miss, because
        the phase margin is set at the fold nodes and the smaller pair unloads them.
      - tests/test_faults.py runs each patched schematic once; the large_second_pair fault in
-       ``signoff run`` (caught: 41.06 deg at ff 27 C after extraction, 9 of 9 points out, in the 2-core CI run of 2026-12-23). The shrunk pair's miss is
-       ``opamp_shared:faults:small_second_pair``
+       ``signoff run`` (caught on the provisional sets: 41.06 deg at ff 27 C after extraction, 9 of 9 points out, in the 2-core CI run of 2026-12-23). On the plan's sets pm_i2 fails without
+       any patch, so neither pair fault can catch anything
+       (``opamp_shared:faults:large_second_pair``, ``opamp_shared:faults:small_second_pair``)
    * - 15\. CI budget after the changes
      - The changes push the pooled work to about 94 CPU-minutes, 52 min of CI on 2 cores
        before R and C extraction

@@ -180,8 +180,7 @@ SWEEP_TOLERANCE = {"sqnr_db": 1.0, "sndr_db": 1.0, "peak_sqnr_db": 1.0, "peak_sn
 SCALED = {"coefficients", "cs_over_ci", "cdac_over_ci", "cres_over_ci"}
 # The requirements follow from the scaled coefficients and from the largest steps, moves and kicks of the set, so
 # their figures carry the coefficients' tolerance; the start states are compared by type.
-REQUIREMENTS = {"ports", "polarity_scale", "capacitors", "noise", "drawn_loop", "amplifiers", "current_model",
-                "first_gbw_hz"}
+REQUIREMENTS = {"ports", "polarity_scale", "capacitors", "noise", "drawn_loop", "amplifiers", "current_model"}
 CHAOTIC = {"record", "sample", "swing_record", "first_runaways", "runaway_records", "start_states"}
 
 

@@ -10,8 +10,8 @@ import numpy as np
 
 from .. import spice
 from ..spice import SpiceError
+from .caps import BOLTZMANN
 
-BOLTZMANN = 1.380649e-23  # J/K
 KELVIN = 273.15
 PERIOD = 195.3125e-9  # s, one clock period at 5.12 MHz
 BITS = 12

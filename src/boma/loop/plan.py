@@ -391,22 +391,22 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
     picks = budget.pick_worst(rows)
     a0 = budget.a0_min(osr)
 
-    one = by[1]
-    beta1 = slot_betas[1]
-    cl1 = budget.load_of(one.farads("ci"), beta1, by[2].farads("cs") if order >= 2 else quantizer_cap, ports.cout)
-    gbw1 = budget.gbw_hz(beta1, windows[1])
-    own = [{"stage": k, "window_ns": windows[k] * 1e9, "beta": slot_betas[k], "cl_f": cl1 if k == 1 else None,
-            "dvo_v": float(steps_v[k - 1] * vref), "gbw_hz": budget.gbw_hz(slot_betas[k], windows[k]),
-            "slew_step_v_per_s": budget.slew_v_per_s(budget.gbw_hz(slot_betas[k], windows[k]), slot_betas[k],
-                                                     steps_v[k - 1] * vref)} for k in timing.own]
-    loads = [cl1] + [rows[f"i{k}"]["cl_f"] for k in range(2, order + 1)] if timing.own == [1] else None
+    own = []
+    for k in timing.own:
+        beta = slot_betas[k]
+        gbw = budget.gbw_hz(beta, windows[k])
+        own.append({"stage": k, "window_ns": windows[k] * 1e9, "beta": beta,
+                    "cl_f": budget.load_of(by[k].farads("ci"), beta, by[k + 1].farads("cs"), ports.cout),
+                    "dvo_v": float(steps_v[k - 1] * vref), "gbw_hz": gbw,
+                    "slew_step_v_per_s": budget.slew_v_per_s(gbw, beta, steps_v[k - 1] * vref)})
+    loads = {row["stage"]: row["cl_f"] for row in own} | {row["stage"]: row["cl_f"] for row in rows.values()}
     ratio = {}
-    if loads is not None:
-        beta_list = [slot_betas[k] for k in range(1, order + 1)]
-        for law in current.LAWS:
-            found_current = current.integrator_current(timing, fs, law, "switch_closed", beta_list, loads)
-            ratio[law] = {"ours": found_current.ours, "conventional": found_current.conventional,
-                          "ratio": found_current.ours / found_current.conventional}
+    for law in current.LAWS:
+        found_current = current.integrator_current(timing, fs, law, "switch_closed",
+                                                   [slot_betas[k] for k in range(1, order + 1)],
+                                                   [loads[k] for k in range(1, order + 1)])
+        ratio[law] = {"ours": found_current.ours, "conventional": found_current.conventional,
+                      "ratio": found_current.ours / found_current.conventional}
     worst_gbw = rows[picks["gbw"]]["gbw_hz"]
     return {
         "ports": {"source": ports.source, "cin_f": ports.cin, "cout_f": ports.cout,
@@ -435,32 +435,15 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
         },
         "start_states": {slot: value["states"] for slot, value in kicked.items()},
         "current_model": ratio,
-        "first_gbw_hz": gbw1,
     }
-
-
-PORT_KEYS = {"cin": "cin_f", "cout": "cout_f", "noise_band": "noise_band_v2_per_hz",
-             "noise_white": "noise_white_v2_per_hz"}
 
 
 def load_ports(path):
     """The op-amp's port figures from the file that `python -m boma.opamp.ports` writes."""
-    path = Path(path)
+    from ..opamp.ports import PortsError, load_ports as read
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LoopError(f"ports file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise LoopError(f"ports file {path} is garbled: {error}") from None
-    if not isinstance(data, dict):
-        raise LoopError(f"ports file {path} is garbled: it holds no JSON object")
-    missing = [key for key in PORT_KEYS.values() if key not in data]
-    if missing:
-        raise LoopError(f"ports file {path} lacks {', '.join(missing)}")
-    values = {}
-    for name, key in PORT_KEYS.items():
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LoopError(f"ports file {path} is garbled: {key} is not a number")
-        values[name] = float(value)
-    return caps.Ports(**values, source=str(path))
+        data = read(path)
+    except PortsError as error:
+        raise LoopError(str(error)) from None
+    return caps.Ports(data["cin_f"], data["cout_f"], data["noise_band_v2_per_hz"], data["noise_white_v2_per_hz"],
+                      source=str(path))

@@ -325,6 +325,11 @@ step.
 In i3 and i4 the previous output and the sampled input are the same voltage, because the
 next stage samples the previous stage's result in that stage's own slot.
 
+On these sets the first cut of opamp_shared, compensated for the provisional sets of beta
+0.47, misses pm_i2 and settle_i2 on the schematic, and after extraction the phase margin
+of every slot and all three settling rows (Shared op-amp, first cut: "On the plan's
+capacitor sets"). The rows stand in signoff/pending with their figures.
+
 ## Current model
 
 The shared-amplifier paper, section II.C, sizes the current of an op-amp by eq. (8), GBW =
@@ -375,8 +380,9 @@ independent samples, after 50 time constants).
 | ratio | 0.976, expected 0.984 (trnoise's sinc^4 roll-off and the band), sigma 0.016 |
 | limit | 10 % in power, 5.3 sigma from the expected ratio |
 
-Doubling the switch source's amplitude gives a ratio of 1.72 and doubling the op-amp's 3.17
-(tests/test_noise.py, Cs 3 pF), and both fail. ngspice 45 fills trnoise's random pool from
+Doubling the switch source's amplitude gives a ratio of 1.69 and doubling the op-amp's 3.22
+(`make noisecheck` with `--double switch` and `--double opamp`), and both fail, as
+tests/test_noise.py requires. ngspice 45 fills trnoise's random pool from
 its process id at start-up, and neither `set rndseed`, `setseed` nor `.option seed` fixes it,
 so the record differs from run to run. The tolerance is therefore statistical: a correct
 run fails about 6 times in 1e8. The test that two runs with one seed match stays in as a
