@@ -1,3 +1,4 @@
+import json
 import os
 import tempfile
 from pathlib import Path
@@ -31,3 +32,17 @@ def write_atomic(path, text):
         Path(temporary).unlink(missing_ok=True)
         raise
     return path
+
+
+def read_object(path, what, error):
+    """The JSON object in a file; a missing or garbled file raises `error` with a message that names `what`."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{what} file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise error(f"{what} file {path} is garbled: {problem}") from None
+    if not isinstance(data, dict):
+        raise error(f"{what} file {path} is garbled: it holds no JSON object")
+    return data

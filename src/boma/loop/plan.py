@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..files import write_atomic
+from ..files import read_object, write_atomic
 from . import budget, caps, current, records, spectrum
 from .ntf import HINF, LoopError, inband_noise_power
 from .scale import peaks, rescale, tone
@@ -221,14 +221,7 @@ REQUIRED = ("order", "osr", "bw_hz", "shared_from", "clock", "coefficients", "st
 def load(path):
     """Read a plan file and rebuild its timing and coefficients; a missing or garbled file raises LoopError."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise LoopError(f"plan file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise LoopError(f"plan file {path} is garbled: {error}") from None
-    if not isinstance(data, dict):
-        raise LoopError(f"plan file {path} is garbled: it holds no JSON object")
+    data = read_object(path, "plan", LoopError)
     missing = [key for key in REQUIRED if key not in data]
     if missing:
         raise LoopError(f"plan file {path} lacks {', '.join(missing)}")

@@ -11,7 +11,7 @@ import numpy as np
 
 from .. import kit, spice
 from ..bench.run import CELL, cell_text
-from ..files import write_atomic
+from ..files import read_object, write_atomic
 from .oppoint import IBIAS_A, VCM_V, VCMI_V
 
 PROGRAM = "python -m boma.opamp.ports"
@@ -343,14 +343,7 @@ def load_ports(path):
     """Read a ports file; a missing or garbled file, a missing key or a figure that is not a positive number raises
     PortsError."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise PortsError(f"ports file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise PortsError(f"ports file {path} is garbled: {error}") from None
-    if not isinstance(data, dict):
-        raise PortsError(f"ports file {path} is garbled: it holds no JSON object")
+    data = read_object(path, "ports", PortsError)
     missing = [key for key in KEYS if key not in data]
     if missing:
         raise PortsError(f"ports file {path} lacks {', '.join(missing)}")
