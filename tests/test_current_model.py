@@ -4,7 +4,8 @@ from types import SimpleNamespace
 import pytest
 
 from boma.loop import LoopError
-from boma.loop.current import LAWS, WINDOWS, bandwidth, integrator_current, timing_ratio
+from boma.loop.budget import gbw_hz
+from boma.loop.current import LAWS, WINDOWS, integrator_current
 from boma.loop.topology import Timing
 
 FS = 5.12e6
@@ -72,19 +73,19 @@ def test_bandwidth_hand_value():
     # The 2 pi and alpha cancel in current units and show only here.
     # ln 4096 = 8.317766, 2 pi x 95.65625 ns = 601.0262e-9 s, GBW = 13.83928 MHz at beta 1
     # shared op-amp: 8.317766 / (2 pi x 63.10417 ns x 0.5) = 41.95646 MHz
-    assert bandwidth(95.65625e-9) == pytest.approx(13.83928e6, rel=1e-6)
+    assert gbw_hz(1.0, 95.65625e-9) == pytest.approx(13.83928e6, rel=1e-6)
     currents = integrator_current(Timing(4, 2), FS, "square", "switch_closed", beta=[1, 0.5, 0.5, 0.5])
     assert currents.gbw_hz == pytest.approx({"own 1": 13.83928e6, "shared": 41.95646e6}, rel=1e-6)
 
 
-def test_timing_ratio_hand_value():
-    # first (beta 0.5, 2 pF), worst slot (0.4, 1 pF): load over beta 4 and 2.5
+def test_plan_ratio_hand_value():
+    # first (beta 0.5, 2 pF), every shared slot (0.4, 1 pF): load over beta 4 and 2.5
     # conventional stages 2 to 4: (2.5/4)^2 = 0.390625 each, total 2.171875
     # shared op-amp: (2.5/4 x 1.515847)^2 = 0.947404^2 = 0.897575, total 1.897575
     # ratio 1.897575 / 2.171875 = 0.873704
-    assert timing_ratio(FS, (0.5, 2e-12), (0.4, 1e-12)) == pytest.approx(0.873704, rel=1e-6)
-    assert timing_ratio(FS, (1, 1), (1, 1)) == pytest.approx(0.824448, rel=1e-6)
-    assert timing_ratio(FS, (1, 1), (1, 1), law="gmid") == pytest.approx(0.628962, rel=1e-6)
+    found = integrator_current(Timing(4, 2), FS, "square", "switch_closed", [0.5, 0.4, 0.4, 0.4],
+                               [2e-12, 1e-12, 1e-12, 1e-12])
+    assert found.ratio == pytest.approx(0.873704, rel=1e-6)
 
 
 # WORST SLOT
@@ -109,8 +110,6 @@ def test_order_below_two():
         Timing(1, 2)
     with pytest.raises(LoopError):
         integrator_current(SimpleNamespace(order=1, shared_from=2), FS)
-    with pytest.raises(LoopError):
-        timing_ratio(FS, (1, 1), (1, 1), order=1)
 
 
 def test_window_just_past_zero():
@@ -122,7 +121,7 @@ def test_window_just_past_zero():
     assert integrator_current(Timing(4, 2), limit * (1 + 1e-6), window="ideal").ours == pytest.approx(3.25)
     for window in (0.0, -1e-9, math.nan, math.inf):
         with pytest.raises(LoopError):
-            bandwidth(window)
+            gbw_hz(1.0, window)
 
 
 @pytest.mark.parametrize("fs", [0, -FS, math.nan, math.inf, "5.12e6", None, True])
@@ -132,14 +131,12 @@ def test_garbled_fs(fs):
 
 
 def test_beta_limits():
-    assert bandwidth(1e-7, 1.0) > 0
+    assert gbw_hz(1.0, 1e-7) > 0
     for beta in (0.0, -0.5, 1 + 1e-9, math.nan):
         with pytest.raises(LoopError):
-            bandwidth(1e-7, beta)
+            gbw_hz(beta, 1e-7)
         with pytest.raises(LoopError):
             integrator_current(Timing(4, 2), FS, beta=[1, beta, 1, 1])
-        with pytest.raises(LoopError):
-            timing_ratio(FS, (beta, 1), (1, 1))
 
 
 @pytest.mark.parametrize("load", [[1, 1, 0, 1], [1, -1, 1, 1], [1, 1, 1], [1, 1, 1, 1, 1], "1111", [1, "1", 1, 1], 1.0])
@@ -153,5 +150,3 @@ def test_unknown_law_or_window():
         integrator_current(Timing(4, 2), FS, law="linear")
     with pytest.raises(LoopError):
         integrator_current(Timing(4, 2), FS, window="closed")
-    with pytest.raises(LoopError):
-        timing_ratio(FS, (1, 1), 1.0)

@@ -49,7 +49,7 @@ def test_noise_integral_of_the_rc_alone_against_ktc(folder):
 
 
 def test_densities_read_back_from_noise(densities):
-    assert densities["s_switch"] == pytest.approx(4 * noise.BOLTZMANN * 300.15 * noise.SWITCH_R, rel=1e-4)
+    assert densities["s_switch"] == pytest.approx(4 * 1.380649e-23 * 300.15 * noise.SWITCH_R, rel=1e-4)
     assert densities["s_opamp"] == pytest.approx(S_OPAMP, rel=1e-4)
     assert densities["noise_v2"] == pytest.approx(
         noise.band_fraction() * (noise.ktc_v2(CS) + S_OPAMP * math.pi / 2 * noise.corner(noise.SWITCH_R, CS)), rel=1e-3)

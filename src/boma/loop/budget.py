@@ -5,7 +5,7 @@ from numbers import Real
 import numpy as np
 
 from .ntf import LoopError
-from .records import UNSTABLE
+from .records import UNSTABLE, inputs
 
 BITS = 12
 ALPHA = math.log(2 ** BITS)  # time constants of 12-bit settling
@@ -95,16 +95,6 @@ def kick_weights(ci, cs, cdac, cres, cin, cout, cnext):
 
 # SCANS OF THE RECORD SET
 
-def _inputs(records, amplitude_dbfs, points):
-    bins = sorted({r.signal_bin for r in records})
-    column = {b: i for i, b in enumerate(bins)}
-    phase = 2 * np.pi * np.outer(np.arange(points), bins) / points
-    table = np.where(np.asarray(bins) == 0, 1.0, np.sin(phase))
-    pick = np.array([column[r.signal_bin] for r in records])
-    scale = 10 ** (amplitude_dbfs / 20) * np.array([r.sign for r in records], dtype=float)
-    return table, pick, scale
-
-
 def slot_states(loop, polarity, vref):
     """For every shared slot, functions of (new, old, history) giving the start state in volts: xprev, xheld,
     xin, xdac, xres, xnext. polarity maps each shared stage to +1 or -1."""
@@ -138,7 +128,7 @@ def kicks(loop, records, amplitude_dbfs, points, weights, polarity, vref, keep=3
     timing = loop.timing
     order, depth = loop.order, loop.depth
     width = len(records)
-    table, pick, scale = _inputs(records, amplitude_dbfs, points)
+    table, pick, scale = inputs(records, amplitude_dbfs, points)
     x = np.zeros((order, width))
     history = np.tile([r.history for r in records], (depth, 1)).astype(float)
     states = slot_states(loop, polarity, vref)

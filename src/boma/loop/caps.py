@@ -4,6 +4,7 @@ from numbers import Real
 
 import numpy as np
 
+from .budget import _number
 from .ntf import LoopError
 from .sim import update
 
@@ -52,12 +53,6 @@ def thermal(temp_c=HOT_C):
 def ktc_differential(capacitance, temp_c=HOT_C):
     """Differential noise variance that one sampling phase leaves on a capacitor pair of this size per side."""
     return 2 * thermal(temp_c) / capacitance
-
-
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
-        raise LoopError(f"{name} must be a finite positive number, got {value!r}")
-    return float(value)
 
 
 # TRANSFER FROM A STAGE TO THE INPUT
@@ -125,13 +120,13 @@ def stage_counts(stage, ratios, tolerance=TOLERANCE, most=MOST_UNITS):
     """Counts of one stage for its ratios (cs, cdac and, where it has one, cres); a resonator branch that needs
     more than `most` units of Ci is left out, which moves its pair of NTF zeros to DC."""
     for name in ("cs", "cdac"):
-        _positive(f"stage {stage} {name}/Ci", ratios[name])
+        _number(f"stage {stage} {name}/Ci", ratios[name])
     main = {name: ratios[name] for name in ("cs", "cdac")}
     ci, found = counts(main, tolerance, most)
     cres = 0
     if ratios.get("cres"):
         try:
-            ci, found = counts(dict(main, cres=_positive(f"stage {stage} cres/Ci", ratios["cres"])), tolerance, most, ci)
+            ci, found = counts(dict(main, cres=_number(f"stage {stage} cres/Ci", ratios["cres"])), tolerance, most, ci)
             cres = found.pop("cres")
         except LoopError:
             pass
@@ -223,8 +218,8 @@ def size(loop, osr, fs, bw, band_low, vref, amplitude_dbfs, quantization_v2, por
     switch-closed window."""
     timing, coefficients = loop.timing, loop.coefficients
     shares = dict(default_shares(timing.order) if shares is None else shares)
-    _positive("unit capacitor", unit)
-    _positive("ceiling", ceiling)
+    _number("unit capacitor", unit)
+    _number("ceiling", ceiling)
     if not 0 < tolerance < 0.5:
         raise LoopError(f"coefficient tolerance must lie between 0 and 50 %, got {tolerance!r}")
     if set(shares) != set(range(2, timing.order + 1)) or any(not 0 < x < 1 for x in shares.values()) \

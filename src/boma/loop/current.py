@@ -2,10 +2,10 @@ import math
 from dataclasses import dataclass
 from numbers import Real
 
+from . import budget
 from .ntf import LoopError
 from .topology import NONOVERLAP, Timing
 
-SETTLING = math.log(2 ** 12)  # alpha, settling to 12 bits within the window
 LAWS = ("square", "gmid")
 WINDOWS = ("ideal", "switch_closed")
 
@@ -28,15 +28,6 @@ def _positive(name, value):
     if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
         raise LoopError(f"{name} {value!r} must be a positive finite number")
     return float(value)
-
-
-def bandwidth(window, beta=1.0, settling=SETTLING):
-    """GBW in Hz that settles a one-pole stage of feedback factor beta to exp(-settling) within window seconds."""
-    window = _positive("window", window)
-    beta = _positive("beta", beta)
-    if beta > 1:
-        raise LoopError(f"beta {beta!r} is outside (0, 1]")
-    return settling / (2 * math.pi * beta * window)
 
 
 def _current(gbw, load, law):
@@ -81,14 +72,14 @@ def integrator_current(timing, fs, law="square", window="ideal", beta=None, load
     for stage in range(1, order + 1):
         start, end = timing.window(stage)
         widths[stage] = closed(float(end - start) * ts)
-        gbws[stage] = bandwidth(widths[stage], betas[stage - 1])
+        gbws[stage] = budget.gbw_hz(betas[stage - 1], widths[stage])
         currents[stage] = _current(gbws[stage], loads[stage - 1], law)
     worst = max(timing.shared, key=lambda stage: currents[stage])
     ours = sum(currents[stage] for stage in timing.own) + currents[worst]
 
     # ONE OP-AMP PER STAGE
     half = closed(ts / 2)
-    conventional = sum(_current(bandwidth(half, betas[k]), loads[k], law) for k in range(order))
+    conventional = sum(_current(budget.gbw_hz(betas[k], half), loads[k], law) for k in range(order))
 
     unit = currents[1]
     gbw_hz = {f"own {stage}": gbws[stage] for stage in timing.own}
@@ -96,21 +87,3 @@ def integrator_current(timing, fs, law="square", window="ideal", beta=None, load
     return Currents(ours / unit, conventional / unit, gbw_hz,
                     {"own": half * 1e9, "slot": widths[timing.shared[0]] * 1e9})
 
-
-def timing_ratio(fs, first, shared, law="square", order=4):
-    """Current of the plan over the conventional one's on switch-closed windows, sharing from stage 2.
-
-    first and shared are (beta, load) of the first op-amp and of the worst shared slot. The conventional op-amps of
-    stages 2 to order are given the worst slot's pair too, which overstates their current when the other slots are
-    lighter.
-    """
-    timing = Timing(order, 2)
-    pairs = []
-    for name, pair in (("first", first), ("shared", shared)):
-        if isinstance(pair, (str, bytes)) or not hasattr(pair, "__len__") or len(pair) != 2:
-            raise LoopError(f"{name} must be a (beta, load) pair, got {pair!r}")
-        pairs.append(pair)
-    (beta_first, load_first), (beta_shared, load_shared) = pairs
-    betas = [beta_first] + [beta_shared] * (order - 1)
-    loads = [load_first] + [load_shared] * (order - 1)
-    return integrator_current(timing, fs, law, "switch_closed", betas, loads).ratio

@@ -10,9 +10,7 @@ import numpy as np
 
 from .. import spice
 from ..spice import SpiceError
-from .caps import BOLTZMANN
-
-KELVIN = 273.15
+from .caps import thermal
 PERIOD = 195.3125e-9  # s, one clock period at 5.12 MHz
 BITS = 12
 SWITCH_R = 1e3  # ohm; with 3 pF, 12-bit settling takes 25 ns of the 97.7 ns half period
@@ -52,15 +50,15 @@ def _generator(name):
 
 def ktc_v2(capacitance, temp_c=TEMP):
     """kT/C of one sampling capacitor in V^2."""
-    kelvin = float(temp_c) + KELVIN
-    if not math.isfinite(kelvin) or kelvin <= 0:
+    kt = thermal(float(temp_c))
+    if not math.isfinite(kt) or kt <= 0:
         raise ValueError(f"temperature {temp_c!r} C is not above absolute zero")
-    return BOLTZMANN * kelvin / _positive("capacitance", capacitance)
+    return kt / _positive("capacitance", capacitance)
 
 
 def resistor_for(density, temp_c=TEMP):
     """The resistance whose thermal noise 4kTR has the given one-sided density in V^2/Hz."""
-    return _positive("density", density) / (4 * BOLTZMANN * (float(temp_c) + KELVIN))
+    return _positive("density", density) / (4 * thermal(float(temp_c)))
 
 
 def settle_time(r, c, bits=BITS):

@@ -33,8 +33,8 @@ def record_set(first, last, histories=HISTORIES):
         raise LoopError(f"the record set needs whole band bins with 1 <= first <= last, got {first!r} to {last!r}")
     if not histories or any(isinstance(x, bool) or x not in (-1, 0, 1) for x in histories):
         raise LoopError(f"start histories must be +1, -1 or 0, got {histories}")
-    inputs = [(0, 1), (0, -1)] + [(b, 1) for b in range(first | 1, last + 1, 2)]
-    return [Record(b, sign, float(history)) for history in histories for b, sign in inputs]
+    sources = [(0, 1), (0, -1)] + [(b, 1) for b in range(first | 1, last + 1, 2)]
+    return [Record(b, sign, float(history)) for history in histories for b, sign in sources]
 
 
 @dataclass
@@ -76,6 +76,18 @@ def _largest(best, at, value, sample):
     np.copyto(at, sample, where=larger)
 
 
+def inputs(records, amplitudes_dbfs, points):
+    """One column per record and amplitude, amplitude-major: sample n of a column is scale * table[n, pick]."""
+    bins = sorted({r.signal_bin for r in records})
+    column = {b: i for i, b in enumerate(bins)}
+    phase = 2 * np.pi * np.outer(np.arange(points), bins) / points
+    table = np.where(np.asarray(bins) == 0, 1.0, np.sin(phase))
+    amplitudes = 10 ** (np.atleast_1d(np.asarray(amplitudes_dbfs, dtype=float)) / 20)
+    pick = np.tile([column[r.signal_bin] for r in records], amplitudes.size)
+    scale = np.outer(amplitudes, [r.sign for r in records]).ravel()
+    return table, pick, scale
+
+
 def survey(loop, records, amplitudes_dbfs, points, locate=False):
     """Run every record at every amplitude at once and keep per-record figures, not the states; with locate, the
     sample of every largest step and move is kept too."""
@@ -94,15 +106,9 @@ def survey(loop, records, amplitudes_dbfs, points, locate=False):
     shared = [stage - 1 for stage in timing.shared]
     first, final = shared[0], shared[-1]
 
-    # inputs, one column per record and amplitude
-    bins = sorted({r.signal_bin for r in records})
-    column = {b: i for i, b in enumerate(bins)}
-    phase = 2 * np.pi * np.outer(np.arange(points), bins) / points
-    table = np.where(np.asarray(bins) == 0, 1.0, np.sin(phase))
     amplitudes = 10 ** (amplitudes_dbfs / 20)
     width = len(records)
-    pick = np.tile([column[r.signal_bin] for r in records], amplitudes.size)
-    scale = np.outer(amplitudes, [r.sign for r in records]).ravel()
+    table, pick, scale = inputs(records, amplitudes_dbfs, points)
     total = pick.size
 
     # One product advances the loop: the state holds x, the bit history and this sample's input.
