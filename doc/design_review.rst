@@ -5,8 +5,9 @@ The first landing contains the hand-sized shared op-amp (opamp_shared), its sche
 generator, its testbenches, its Magic layout generator and its signoff configuration.
 The tables below hold every finding of the design review of the first plan, the three
 cases of a second review, the four findings of the review of the changed plan and the
-seven findings of the review of the landed tables and loop. Each row gives the fix we took and the test or run that covers
-it. Where that part is not built yet, the row names its key in signoff/pending.
+seven findings of the review of the landed tables and loop, and the twelve findings of the
+review of the plan against the specification. Each row gives the fix we took and the test
+or run that covers it. Where that part is not built yet, the row names its key in signoff/pending.
 
 First review
 ------------
@@ -326,3 +327,123 @@ copy, 4 of its cases fail. With the check's test of the .op figures taken on the
 figure in place of the least, gds = 0 ended in a bare division error and gds < 0 passed.
 The test now feeds zero and a negative value of each of ID, gm, gds, cgg and cdd, and all 10
 cases fail on that change (runs of 2026-12-24).
+
+Review of the plan against the specification
+--------------------------------------------
+
+A review of the plan against the specification and the changed sections "The shared
+op-amp" and "Signoff" of the architecture gave findings 24 to 35, without severities. The
+plan's part of them is built. The sizer's part is the subject of the issue "Sizer:
+boma-sizer opamp --role shared sizes opamp_shared from the plan and the tables" and stays
+in signoff/pending under boma:opamp:shared until it lands, and the second cut's part under
+the rows named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 32 24
+
+   * - Finding
+     - Failing case
+     - Fix taken or reason for none
+     - Covered by
+   * - 24\. Slew floor from the input kick
+     - i2 asked 102.2 V/us from its 0.607 V kick, which no input pair meets at 1.2 V
+     - The slew floor is eq. (4) with the larger of step and move (66.65 V/us in i2). The
+       kick stays in the plan as the first stage's linear-range figure, and its slewing
+       time past beta dVo is taken out of T_lin (6.86 ns in i2, 10.9 % of T). The macro
+       transient per slot that confirms slewing within 30 % of T belongs to the sizer.
+     - tests/test_loop_requirements.py (the figure by hand with no kick, a kick inside the
+       linear range, a kick of twice the range in both signs, a move larger than the step,
+       the committed slots against the formulas); the plan run of 2026-12-24 in "Loop plan
+       of the audio modulator", "Requirements per amplifier and slot"; boma:opamp:shared
+   * - 25\. GBW floor without allowance
+     - Eq. (3) counts 8.32 time constants from a step, while the bench starts a move away
+       and extraction cost the first cut 33 to 40 ns
+     - The plan gives ln(e0/band) / (2 pi beta T_lin), with T_lin = 0.8 T less the slewing
+       time, beside eq. (3), which stays printed (i3: 43.74 against 32.58 MHz). Sizing at
+       the slowest corner belongs to the sizer.
+     - As finding 24; boma:opamp:shared
+   * - 26\. Start states ranked by kick only
+     - i3's exported states moved 0.083 to 0.086 V against the slot's 0.237 V
+     - Each slot exports the worst state by settling demand ln(e0/band) / beta first, then
+       the worst by kick (i3_1 now starts 0.237 V from its final value).
+     - tests/test_loop_requirements.py (rankings that pick different states in both input
+       orders, the worst of both rankings taken once, the states of a record set against
+       the loop's own next state); the committed capsets test; settle bench run of
+       2026-12-24 (the first cut on the schematic at tt 27 C)
+   * - 27\. No second-pole target and no GBW ceiling
+     - The first cut's loop crossover lies twice the need from the fold-node pole, and
+       pm_i2 falls to 10.8 deg after extraction
+     - Not built yet: the second pole at 2.5 times the largest beta x GBW is a rule of the
+       sizer. The ceiling is dropped (finding 30).
+     - boma:opamp:shared; opamp_shared:spec:pm_i2 to pm_i4 in signoff/pending
+   * - 28\. Port capacitances frozen at the first cut
+     - Cin of 100 fF raises i3's floor from 33.0 to 35.2 MHz
+     - Not built yet: the sizer repeats size, ports and plan until beta and CL move by less
+       than 2 %.
+     - boma:opamp:shared
+   * - 29\. Noise budget and scaling at different amplitudes
+     - kT/C was sized at -4.5 dBFS, where stage 4 peaks at 0.613 V
+     - The noise budget is taken at the scaling amplitude, -5 dBFS. Every kT/C-sized
+       capacitor grows 12 % (Cs1 from 3.711 to 4.164 pF, Ci2 from 3.388 to 3.801 pF).
+     - tests/test_loop_requirements.py (the committed plan's noise amplitude is its scaling
+       amplitude, and its signal power that of -5 dBFS); plan run of 2026-12-24 in "Loop
+       plan of the audio modulator", "Capacitors and noise"
+   * - 30\. A GBW ceiling that no bias meets
+     - The first cut spreads 1.66 times in GBW over the nine points with a fixed reference
+     - No ceiling. The second pole and the phase margin are checked in every slot at each
+       of the nine points by signoff's pm rows, and the GBW and SR check compares with the
+       sizer's tt 27 C prediction.
+     - signoff's pm_i2 to pm_i4 rows; boma:check:gbw_sr
+   * - 31\. CI time before R and C
+     - Three i2 states with kicks within 0.2 % of each other, and about 41.7 min of CI on
+       2 cores with the coming work
+     - Three states per slot, the worst by demand first, and a state within 5 % of an
+       earlier one both in kick and in e0 is skipped. The settle bench ran 7.29, 6.53 and
+       6.09 s before and 6.91, 7.78 and 6.23 s after (three states per slot both times).
+       Verify's mismatch pass stays outside CI, and the slowdown of R and C is measured
+       before it is switched on.
+     - tests/test_loop_requirements.py (near-equal states and mirror images merged, states
+       just inside and just past the 5 % limit, too few distinct states refused);
+       boma:verify; boma:pex:rc
+   * - 32\. Phase-margin picker formula for a fold-node compensation
+     - The Miller formula picks i3 where the fold-node design's worst margin is in i2
+     - Not built yet: each slot's margin from a model of the chosen topology is a rule of
+       the sizer. The plan's picker still names the largest beta x CL, and signoff measures
+       every slot.
+     - boma:opamp:shared; signoff's pm_i2 to pm_i4 rows
+   * - 33\. The lightest-beta fault under the demand rule
+     - A picker that takes the lightest factor sizes GBW 14.4 % low, and no settle row
+       fails in a macro-model
+     - The plan's settling pick is now the largest demand (i3, 13.03 against i2's 11.27).
+       The fault and the sizer's print of the faulty design's settling are not built yet.
+     - boma:fault:lightest_beta
+   * - 34\. Plan to netlist with iterations
+     - Two plan steps and the sizing exceed 60 s
+     - Not built yet: the iterations reuse the record surveys.
+     - boma:opamp:shared
+   * - 35\. No noise rule in the sizer
+     - At -5 dBFS the shared op-amp's white-noise allowance falls to 2.70e-16 V^2/Hz
+       against 6.76e-16 measured on the first cut
+     - Not built yet: the allowance is a rule of the sizer on the input pair. The plan
+       prints the first cut's figure against it (90.9 dB against 92 dB).
+     - boma:opamp:shared
+
+The review of the landed tables named two faults and the third random fault draw (seed
+50867) three survivors, all in the table code. The thermal noise density of a device of
+several fingers now carries the current factor like the currents: at 10 fingers of 0.7 um
+of the pfet at ff, -40 C (L = 0.5 um) the table reads sth at 100 MHz 0.69 % below a direct
+.noise of the drawn device, against 3.28 % below without the factor ("gm/ID tables",
+"Checks", run of 2026-12-24). The flicker density of such a device still reads 6.3 % (10
+fingers) and 6.8 % (37 fingers) low at 1 Hz; tests/test_lut.py keeps these two cases as
+listed misses. ``lut`` refuses a NaN or infinite temperature, length, finger width, VSB or
+supply before any ngspice run, and ``lookup`` names a NaN in any of its numbers
+(tests/test_lut.py and tests/test_gmid_table.py, with ngspice replaced by a stub that fails
+if it is called). Each survivor was applied to a copy and the table tests were run on it
+(tests/test_lut.py, tests/test_gmid_table.py, tests/test_sweep.py and tests/test_cli.py,
+runs of 2026-12-24): the check's pfet point at VSB 0.25 V in place of 0.5 V fails the test
+that holds the check's points equal to tests/cases/lut_check_points.toml; the grid's VSB
+guard reading the least VSB fails both cases of a VSB just above vdd; and the sweep's
+temperatures at -40, 13.5 and 85 C fail the test that holds them equal to the temperatures
+of the specification's corner rows. The benchmark and the check now take the sweep's
+temperatures, so ``make lutbench`` builds the tables that it loads.

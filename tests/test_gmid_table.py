@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import stat
 import zipfile
@@ -6,8 +7,8 @@ import zipfile
 import numpy as np
 import pytest
 
-from boma import cli
-from boma.gmid import GridError, Table, TableError
+from boma import cli, spice
+from boma.gmid import GridError, Table, TableError, check
 
 L = np.array([0.5, 1.0, 2.0])
 FINGER = np.array([0.7, 2.0])
@@ -166,21 +167,22 @@ def _exact(vgs, vds, vsb):
 
 def test_log_interpolation_follows_an_exponential_in_every_axis():
     table = _exponential()
-    assert table.look("id_w", 1.0, 2.0, 1, 0.63, 0.21, vgs=0.45) == pytest.approx(_exact(0.45, 0.63, 0.21), rel=1e-9)
+    expected = _exact(0.45, 0.63, 0.21)
+    assert table.look("id_w", 1.0, 2.0, 1, 0.63, 0.21, vgs=0.45) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_linear_interpolation_misses_the_same_point():
     table = _exponential("linear")
     # ID/W at VGS 0.45 V comes out halfway between the neighbours, far above the true value
     assert table.look("id_w", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.45) == pytest.approx(
-        0.5 * (_exact(0.4, 0.6, 0.0) + _exact(0.5, 0.6, 0.0)), rel=1e-9)
+        0.5 * (_exact(0.4, 0.6, 0.0) + _exact(0.5, 0.6, 0.0)), rel=1e-9, abs=0)
 
 
 def test_log_interpolation_falls_back_to_linear_where_a_value_is_zero():
     table = _exponential()
     table.data["id"][:, :, 5, :, :] = 0.0
     value = table.look("id_w", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.45)
-    assert value == pytest.approx(0.5 * _exact(0.4, 0.6, 0.0), rel=1e-9)
+    assert value == pytest.approx(0.5 * _exact(0.4, 0.6, 0.0), rel=1e-9, abs=0)
 
 
 def test_an_unknown_interpolation_is_refused():
@@ -213,7 +215,7 @@ def test_the_current_factor_scales_the_currents_of_the_whole_device():
     assert table.look("id_w", 1.0, 2.0, 2, 0.6, 0.0, vgs=0.65) == pytest.approx(
         1.02 * one.look("id_w", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.64))
     assert table.look("cgg", 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(
-        4 * one.look("cgg", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635))
+        4 * one.look("cgg", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635), rel=1e-9, abs=0)
 
 
 def test_a_gm_id_query_gives_the_gate_voltage_of_the_drawn_device():
@@ -233,14 +235,37 @@ def test_a_finger_count_off_the_table_is_refused(count, message):
         _shifted().look("id", 1.0, 2.0, count, 0.6, 0.0, vgs=0.6)
 
 
+def _noisy(table):
+    """Noise densities that rise with VGS, so that the shifted gate voltage shows; their scale is that of a
+    figure near one, because pytest.approx passes anything within 1e-12 of the expected value."""
+    vgs = np.broadcast_to(table.vgs[None, None, :, None, None], table.shape)
+    table.data["sth"] = 1 + vgs
+    table.data["sfl"] = 3 + 2 * vgs
+    return table
+
+
+def test_thermal_noise_of_several_fingers_carries_the_current_factor():
+    table, one = _noisy(_shifted()), _noisy(_table())
+    assert table.look("sth", 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(
+        4 * 1.03 * one.look("sth", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635))
+    assert table.look("sth", 1.0, 2.0, 2, 0.6, 0.0, vgs=0.65) == pytest.approx(
+        2 * 1.02 * one.look("sth", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.64))
+
+
+def test_flicker_noise_of_several_fingers_is_the_count_times_one_finger():
+    table, one = _noisy(_shifted()), _noisy(_table())
+    assert table.look("sfl", 1.0, 2.0, 4, 0.6, 0.0, vgs=0.65) == pytest.approx(
+        4 * one.look("sfl", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635))
+
+
 def test_junctions_follow_the_share_of_fingers_that_own_a_strip():
     table = _table()
     # 2 fF per finger at one finger and 1.5 fF at three; two fingers own one drain strip and two source strips
     assert table.strips(1.0, 2.0, 1, 0.1, 0.0) == pytest.approx({"cjd": 1.0, "cjs": 1.0})
     assert table.strips(1.0, 2.0, 3, 0.1, 0.0) == pytest.approx({"cjd": 0.75, "cjs": 0.75})
     assert table.strips(1.0, 2.0, 2, 0.1, 0.0) == pytest.approx({"cjd": (2 + 1.5 * (1.5 - 2)) / 2, "cjs": 1.0})
-    assert table.look("cjd", 1.0, 2.0, 2, 0.1, 0.0, vgs=0.5) == pytest.approx(2 * 0.625 * 2e-15 / 1.1)
-    assert table.look("cjs", 1.0, 2.0, 3, 0.1, 0.0, vgs=0.5) == pytest.approx(3 * 0.75 * 2e-15)
+    assert table.look("cjd", 1.0, 2.0, 2, 0.1, 0.0, vgs=0.5) == pytest.approx(2 * 0.625 * 2e-15 / 1.1, rel=1e-9, abs=0)
+    assert table.look("cjs", 1.0, 2.0, 3, 0.1, 0.0, vgs=0.5) == pytest.approx(3 * 0.75 * 2e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("vds, vsb", [(0.6, 0.3), (0.3, 0.1)])
@@ -257,8 +282,76 @@ def test_the_drain_junction_sees_vds_plus_vsb_and_the_source_vsb(vds, vsb):
 def test_the_drain_capacitance_is_the_intrinsic_part_and_the_junction():
     table = _table()
     drain = table.look("cjd", 1.0, 2.0, 3, 0.6, 0.0, vgs=0.5)
-    assert drain == pytest.approx(3 * 0.75 * 2e-15 / 1.6)
-    assert table.look("cdd", 1.0, 2.0, 3, 0.6, 0.0, vgs=0.5) == pytest.approx(3 * 1.5e-16 + drain)
+    assert drain == pytest.approx(3 * 0.75 * 2e-15 / 1.6, rel=1e-9, abs=0)
+    assert table.look("cdd", 1.0, 2.0, 3, 0.6, 0.0, vgs=0.5) == pytest.approx(3 * 1.5e-16 + drain, rel=1e-9, abs=0)
+
+
+# NOISE CHECK
+def _noise(monkeypatch, printed, decks=None):
+    def run(deck, folder, name):
+        if decks is not None:
+            decks.append(deck)
+        return printed
+    monkeypatch.setattr(spice, "run", run)
+    return check.noise(_noisy(_shifted()), 1.0, 2.0, 0.65, 0.6, 0.0, "noise", fingers=4)
+
+
+def test_the_noise_check_sets_the_table_of_the_drawn_device_against_the_run(monkeypatch):
+    decks = []
+    pairs = _noise(monkeypatch, {"noise_1hz": 3e-20, "noise_100meg": 7e-24}, decks)
+    one = _noisy(_table())
+    sth = 4 * 1.03 * one.look("sth", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635)
+    sfl = 4 * one.look("sfl", 1.0, 2.0, 1, 0.6, 0.0, vgs=0.635)
+    assert pairs == {"noise_1hz": (pytest.approx(sth + sfl), 3e-20), "noise_100meg": (pytest.approx(sth), 7e-24)}
+    assert " l=1 w=8 nf=4 " in decks[0]
+
+
+def test_a_noise_run_without_a_figure_fails(monkeypatch):
+    with pytest.raises(spice.SpiceError, match="printed no noise_100meg"):
+        _noise(monkeypatch, {"noise_1hz": 3e-20})
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, 0.0, -1e-24])
+def test_a_noise_run_with_a_density_that_is_not_positive_fails(monkeypatch, value):
+    with pytest.raises(spice.SpiceError, match="must be a positive number"):
+        _noise(monkeypatch, {"noise_1hz": 3e-20, "noise_100meg": value})
+
+
+@pytest.mark.parametrize("ours, missed", [(1.0201, True), (0.9799, True), (1.0199, False), (0.9801, False)])
+def test_a_noise_density_just_past_the_tolerance_misses(ours, missed):
+    assert check.noise_misses({"noise_1hz": (ours, 1.0)}) == (["noise_1hz"] if missed else [])
+
+
+def test_a_noise_density_that_is_not_a_number_misses():
+    assert check.noise_misses({"noise_1hz": (math.nan, 1.0), "noise_100meg": (1.0, 1.0)}) == ["noise_1hz"]
+
+
+# NUMBERS THAT ARE NOT FINITE
+@pytest.mark.parametrize("arguments, message", [
+    (["--vds", "0.6", "--gm-id", "nan"], "--gm-id nan is not a finite number"),
+    (["--vds", "0.6", "--gm-id", "inf"], "--gm-id inf is not a finite number"),
+    (["--vds", "nan", "--vgs", "0.6"], "--vds nan is not a finite number"),
+    (["--vds", "0.6", "--vsb", "nan", "--vgs", "0.6"], "--vsb nan is not a finite number"),
+    (["--vds", "0.6", "--vgs", "inf"], "--vgs inf is not a finite number"),
+])
+def test_lookup_of_a_number_that_is_not_finite_exits_2_and_names_it(tmp_path, capsys, arguments, message):
+    path = _table().write(tmp_path / "t.npz")
+    assert cli.main(["lookup", str(path), "--l", "1", "--finger", "2", "--fingers", "1", *arguments]) == 2
+    assert f"error: {message}" in capsys.readouterr().err
+
+
+def test_a_gm_id_that_is_not_a_number_is_refused():
+    with pytest.raises(GridError, match="gm/ID = nan /V is not a finite number"):
+        _peaked(0.3).vgs_at(math.nan, 1.0, 2.0, 1, 0.6, 0.0)
+
+
+@pytest.mark.parametrize("keywords, message", [
+    ({"vgs": math.nan}, "VGS = nan"), ({"vgs": 0.5, "vds": math.inf}, "VDS = inf"),
+    ({"vgs": 0.5, "vsb": math.nan}, "VSB = nan")])
+def test_a_lookup_at_a_voltage_that_is_not_a_number_is_refused(keywords, message):
+    where = {"vds": 0.6, "vsb": 0.0, **keywords}
+    with pytest.raises(GridError, match=f"{message} is not a finite number"):
+        _table().look("gm_id", 1.0, 2.0, 1, where.pop("vds"), where.pop("vsb"), **where)
 
 
 # FILES

@@ -35,6 +35,103 @@ def test_gbw_and_slew_hand_values():
     assert budget.ALPHA == pytest.approx(8.318, abs=1e-3)
 
 
+def test_settling_figure_by_hand():
+    # e0 = dVo = 0.3 V, band 0.3/4096: ln(e0/band) = 8.318 time constants in 0.8 x 63.1 ns, so 41.96 / 0.8 MHz,
+    # and eq. (4) gives 2 pi x 52.45 MHz x 0.5 x 0.3 V = 49.4 V/us
+    found = budget.settling(0.5, 63.1e-9, 0.3, 0.3 / 4096, 0.3, kick=0.0, allowance=0.2)
+    assert found["ln_e0_band"] == pytest.approx(8.318, abs=1e-3)
+    assert found["gbw_hz"] == pytest.approx(52.45e6, rel=0.002)
+    assert found["slew_v_per_s"] == pytest.approx(49.4e6, rel=0.002)
+    assert found["t_slew_s"] == 0 and found["t_lin_s"] == pytest.approx(0.8 * 63.1e-9)
+    assert found["allowance_s"] == pytest.approx(0.2 * 63.1e-9)
+    assert found["demand"] == pytest.approx(8.318 / 0.5, abs=2e-3)
+
+
+def test_a_kick_within_the_linear_range_costs_no_time():
+    quiet = budget.settling(0.5, 63.1e-9, 0.3, 0.3 / 4096, 0.3, kick=0.15)
+    assert quiet["t_slew_s"] == 0 and quiet["kick_over_linear"] == pytest.approx(1.0)
+    assert quiet["gbw_hz"] == pytest.approx(budget.settling(0.5, 63.1e-9, 0.3, 0.3 / 4096, 0.3)["gbw_hz"])
+
+
+@pytest.mark.parametrize("kick", [0.3, -0.3])
+def test_a_kick_twice_the_linear_range_slews_one_time_constant(kick):
+    # at the eq. (4) floor the pair is linear up to beta dVo = 0.15 V, so 0.3 V slews for (0.6 - 0.3) / SR = tau
+    found = budget.settling(0.5, 63.1e-9, 0.3, 0.3 / 4096, 0.3, kick=kick)
+    tau = 0.8 * 63.1e-9 / (math.log(4096) + 1)
+    assert found["t_slew_s"] == pytest.approx(tau) and found["t_lin_s"] == pytest.approx(tau * math.log(4096))
+    assert found["gbw_hz"] == pytest.approx(1 / (2 * math.pi * 0.5 * tau))
+    assert found["t_slew_s"] == pytest.approx((abs(kick) / 0.5 - 0.3) / found["slew_v_per_s"])
+
+
+def test_a_larger_move_needs_more_gbw_than_the_step():
+    step = budget.settling(0.6, 63.1e-9, 0.2, 0.2 / 4096, 0.2)
+    move = budget.settling(0.6, 63.1e-9, 0.4, 0.2 / 4096, 0.4)
+    assert move["gbw_hz"] / step["gbw_hz"] == pytest.approx((math.log(4096) + math.log(2)) / math.log(4096))
+    assert move["slew_v_per_s"] > 2 * step["slew_v_per_s"]
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(e0=0.3 / 4096), dict(e0=0.3 / 8192), dict(allowance=1.0), dict(allowance=-0.1), dict(kick=math.nan),
+    dict(beta=1.01), dict(e0=math.nan), dict(band=0.0), dict(dvo=0.0), dict(kick="0.1"),
+])
+def test_settling_refuses_what_has_no_figure(arguments):
+    values = dict(beta=0.5, window=63.1e-9, e0=0.3, band=0.3 / 4096, dvo=0.3) | arguments
+    with pytest.raises(LoopError):
+        budget.settling(**values)
+
+
+def test_band_is_two_to_the_minus_twelve_of_the_step():
+    assert budget.band_of(0.4096) == pytest.approx(1e-4)
+    with pytest.raises(LoopError):
+        budget.band_of(math.inf)
+
+
+# START STATES
+
+def _state(kick, e0, demand, name):
+    return {"kick_v": kick, "e0_v": e0, "demand": demand, "record": name}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_demand_and_kick_rankings_pick_different_states(flip):
+    rows = [_state(-0.07, 0.33, 11.3, "moves far"), _state(0.62, 0.30, 11.2, "kicks hard"),
+            _state(0.50, 0.20, 10.7, "kicks less"), _state(0.10, 0.25, 11.0, "in between")]
+    rows = rows[::-1] if flip else rows
+    chosen = budget.choose(rows, rows)
+    assert [row["record"] for row in chosen] == ["moves far", "kicks hard", "kicks less"]
+    assert [row["ranked_by"] for row in chosen] == ["demand", "kick", "kick"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_the_worst_state_of_both_rankings_is_taken_once(flip):
+    rows = [_state(0.62, 0.33, 11.3, "worst of both"), _state(0.60, 0.30, 11.2, "next"),
+            _state(0.40, 0.20, 10.7, "last")]
+    rows = rows[::-1] if flip else rows
+    assert [row["record"] for row in budget.choose(rows, rows)] == ["worst of both", "next", "last"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_near_equal_states_are_merged(flip):
+    # within 5 % in both figures is one state (the mirror image too); 5.5 % in e0 alone is another
+    rows = [_state(-0.07, 0.33, 11.3, "demand"), _state(0.62, 0.30, 11.2, "kick"),
+            _state(-0.619, 0.30, 11.2, "mirror"), _state(0.61, 0.29, 11.1, "near"),
+            _state(0.6, 0.30 * 1.055, 11.0, "apart in e0")]
+    kicks = rows[::-1] if flip else rows
+    assert [row["record"] for row in budget.choose(rows, kicks)] == ["demand", "kick", "apart in e0"]
+
+
+def test_states_just_inside_the_merge_limit_are_one():
+    rows = [_state(0.0, 0.5, 12.0, "demand"), _state(1.0, 0.3, 11.0, "kick"),
+            _state(1.0 * 0.951, 0.3 * 0.951, 10.9, "just inside"), _state(0.949, 0.3, 10.8, "just past")]
+    assert [row["record"] for row in budget.choose(rows, rows)] == ["demand", "kick", "just past"]
+
+
+@pytest.mark.parametrize("rows", [[], [_state(0.6, 0.3, 11.0, "one"), _state(-0.6, 0.3, 11.0, "its mirror")]])
+def test_too_few_distinct_states_are_refused(rows):
+    with pytest.raises(LoopError):
+        budget.choose(rows, rows)
+
+
 def test_gain_floor_is_ten_times_the_osr():
     assert 20 * math.log10(budget.a0_min(128)) == pytest.approx(62.14, abs=0.01)
 
@@ -84,10 +181,10 @@ def test_worst_of_nothing_or_garbage_fails(values):
         budget.worst(values)
 
 
-def _rows(betas, loads, kicks):
+def _rows(betas, loads, gbws, slews, demands):
     rows = {}
-    for slot, beta, cl, kick in zip(SLOTS, betas, loads, kicks):
-        rows[slot] = {"beta": beta, "beta_cl_f": beta * cl, "cl_over_beta_f": cl / beta, "slew_kick_v_per_s": kick}
+    for slot, beta, cl, gbw, slew, demand in zip(SLOTS, betas, loads, gbws, slews, demands):
+        rows[slot] = {"beta": beta, "beta_cl_f": beta * cl, "gbw_hz": gbw, "slew_v_per_s": slew, "demand": demand}
     return rows
 
 
@@ -97,7 +194,7 @@ def _rows(betas, loads, kicks):
 ])
 def test_phase_margin_slot_is_the_largest_beta_times_load(betas, loads):
     # design review finding 2: the largest load and the largest beta x CL fall in different slots
-    picks = budget.pick_worst(_rows(betas, loads, (1, 2, 3)))
+    picks = budget.pick_worst(_rows(betas, loads, (1, 2, 3), (1, 2, 3), (1, 2, 3)))
     assert picks["phase_margin"] == "i3"
     assert max(zip(loads, SLOTS))[1] != "i3"
 
@@ -106,14 +203,16 @@ def test_phase_margin_slot_is_the_largest_beta_times_load(betas, loads):
 def test_every_pick_follows_its_own_figure(order):
     betas = [(0.5, 0.6, 0.7)[i] for i in order]
     loads = [(0.3e-12, 0.5e-12, 0.2e-12)[i] for i in order]
-    kicks = [(3.0, 1.0, 2.0)[i] for i in order]
-    picks = budget.pick_worst(_rows(betas, loads, kicks))
+    gbws = [(3.0, 1.0, 2.0)[i] for i in order]
+    slews = [(1.0, 3.0, 2.0)[i] for i in order]
+    demands = [(2.0, 1.0, 3.0)[i] for i in order]
+    picks = budget.pick_worst(_rows(betas, loads, gbws, slews, demands))
+    assert picks["gbw_eq3"] == SLOTS[order.index(0)]
     assert picks["gbw"] == SLOTS[order.index(0)]
-    assert picks["slew"] == SLOTS[order.index(0)]
+    assert picks["slew"] == SLOTS[order.index(1)]
+    assert picks["settling"] == SLOTS[order.index(2)]
     products = [b * c for b, c in zip(betas, loads)]
     assert picks["phase_margin"] == SLOTS[products.index(max(products))]
-    ratios = [c / b for b, c in zip(betas, loads)]
-    assert picks["settling"] == SLOTS[ratios.index(max(ratios))]
 
 
 def test_demand_takes_the_larger_of_gbw_and_slew_growth():
@@ -153,7 +252,11 @@ def test_a_stiff_output_leaves_only_the_input_side():
     assert weights[1] @ [0.45, 0.02, 0.48, 0.48, 0.0, 0.0] == pytest.approx(0.45, rel=1e-6)
 
 
-def test_ranked_states_are_the_worst_kicks_and_end_where_the_loop_does(audio4):
+BANDS = {"i2": 1e-4, "i3": 5e-5, "i4": 5e-5}
+BETAS = {"i2": 0.8, "i3": 0.6, "i4": 0.65}
+
+
+def test_ranked_states_are_the_worst_by_demand_and_kick_and_end_where_the_loop_does(audio4):
     data, timing, coefficients = audio4
     loop = Loop(timing, coefficients)
     every = record_set(1, 40)
@@ -161,12 +264,16 @@ def test_ranked_states_are_the_worst_kicks_and_end_where_the_loop_does(audio4):
     sets = {f"i{k}": dict(CELL, ci=1e-12, cs=coefficients.c[k - 2] * 1e-12, cdac=abs(coefficients.a[k - 1]) * 1e-12,
                           cres=abs(coefficients.g.get(k, 0.0)) * 1e-12) for k in (2, 3, 4)}
     weights = {slot: budget.kick_weights(**values) for slot, values in sets.items()}
-    found = budget.kicks(loop, chosen, -6.0, 3000, weights, {2: 1, 3: 1, 4: 1}, 1.2)
+    found = budget.starts(loop, chosen, -6.0, 3000, weights, {2: 1, 3: 1, 4: 1}, 1.2, BANDS, BETAS)
     for slot, values in sets.items():
         states = found[slot]["states"]
-        kicks = [abs(state["kick_v"]) for state in states]
+        assert [state["ranked_by"] for state in states] == ["demand", "kick", "kick"]
+        assert states[0]["e0_v"] == pytest.approx(found[slot]["largest_e0_v"])
+        kicks = [abs(state["kick_v"]) for state in states[1:]]
         assert kicks == sorted(kicks, reverse=True) and kicks[0] == pytest.approx(found[slot]["largest_kick_v"])
         for state in states:
+            assert state["e0_v"] == pytest.approx(abs(state["final"] - state["xprev"]))
+            assert state["demand"] == pytest.approx(math.log(state["e0_v"] / BANDS[slot]) / BETAS[slot])
             # the charge that Cs, Cdac and Cres give lands on Ci: the loop's next state, as the bench will see it
             moved = values["cs"] * state["xin"] + values["cdac"] * state["xdac"] + values["cres"] * state["xres"]
             assert state["final"] == pytest.approx(state["xheld"] + moved / values["ci"], abs=1e-9)
@@ -261,6 +368,13 @@ def test_every_capacitor_is_a_whole_number_of_its_stage_unit(audio4, ports):
     assert noise["predicted_snr_db"] >= 92.0 - 1e-6
 
 
+def test_noise_budget_is_taken_where_the_swings_are_scaled(audio4):
+    # design review finding 29: at -4.5 dBFS the first stage would be sized 0.5 dB above the scaling amplitude
+    data = audio4[0]
+    assert data["noise"]["amplitude_dbfs"] == data["scaling"]["scaled_at_dbfs"] == -5.0
+    assert data["noise"]["signal_v2"] == pytest.approx(caps.signal_power(data["scaling"]["vref_v"], -5.0))
+
+
 def test_drawn_set_with_a_pole_outside_is_refused(audio4):
     # the plan's own counts hold the loop; three times stage 4's DAC capacitor still does (radius 0.996), four
     # times does not (1.39)
@@ -339,10 +453,19 @@ def test_committed_slots_follow_the_formulas(audio4):
     data = audio4[0]
     shared = data["amplifiers"]["shared"]
     for slot, row in shared["slots"].items():
-        assert row["gbw_hz"] == pytest.approx(budget.ALPHA / (2 * math.pi * row["beta"] * row["window_ns"] * 1e-9))
-        assert row["slew_kick_v_per_s"] == pytest.approx(2 * math.pi * row["gbw_hz"] * row["kick_v"])
+        window = row["window_ns"] * 1e-9
+        assert row["gbw_eq3_hz"] == pytest.approx(budget.ALPHA / (2 * math.pi * row["beta"] * window))
+        assert row["band_v"] == pytest.approx(row["dvo_v"] / 4096)
+        assert row["e0_v"] == max(state["e0_v"] for state in data["start_states"][slot])
+        assert row["ln_e0_band"] == pytest.approx(math.log(row["e0_v"] / row["band_v"]))
+        assert row["t_lin_ns"] + row["t_slew_ns"] == pytest.approx(0.8 * row["window_ns"])
+        assert row["gbw_hz"] == pytest.approx(row["ln_e0_band"] / (2 * math.pi * row["beta"] * row["t_lin_ns"] * 1e-9))
+        assert row["slew_dvo_v"] == max(row["dvo_v"], row["move_v"])
+        assert row["slew_v_per_s"] == pytest.approx(2 * math.pi * row["gbw_hz"] * row["beta"] * row["slew_dvo_v"])
         assert row["window_ns"] == pytest.approx(63.104, abs=1e-3)
-    assert shared["worst"]["gbw"] == min(shared["slots"], key=lambda s: shared["slots"][s]["beta"])
+    assert shared["worst"]["gbw_eq3"] == min(shared["slots"], key=lambda s: shared["slots"][s]["beta"])
+    assert shared["gbw_hz"] == max(row["gbw_hz"] for row in shared["slots"].values())
+    assert shared["allowance"] == 0.2
     assert data["amplifiers"]["own"][0]["window_ns"] == pytest.approx(95.656, abs=1e-3)
     assert shared["a0_min_db"] == pytest.approx(62.14, abs=0.01)
 
@@ -381,9 +504,12 @@ def test_mirror_image_of_a_kept_state_is_left_out(audio4):
     chosen = mirrored + [r for r in every if r.signal_bin and r.history == 1][:4]
     assert len(mirrored) == 2
     weights = {slot: budget.kick_weights(**CELL) for slot in SLOTS}
-    found = budget.kicks(Loop(timing, coefficients), chosen, -6.0, 3000, weights, {2: 1, 3: 1, 4: 1}, 1.2)
+    found = budget.starts(Loop(timing, coefficients), chosen, -6.0, 3000, weights, {2: 1, 3: 1, 4: 1}, 1.2, BANDS,
+                          BETAS)
     for slot in SLOTS:
         records = [state["record"] for state in found[slot]["states"]]
         assert len(records) == 3 and not {"DC+ from +1", "DC- from -1"} <= set(records)
-    both = budget.kicks(Loop(timing, coefficients), mirrored, -6.0, 3000, weights, {2: 1, 3: 1, 4: 1}, 1.2, keep=2)
-    assert all(len(both[slot]["states"]) == 1 for slot in SLOTS)
+    # the two records give a worst-kick and a worst-e0 sample each, mirror images of the other record's
+    with pytest.raises(LoopError, match="only 2"):
+        budget.starts(Loop(timing, coefficients), mirrored, -6.0, 3000, weights, {2: 1, 3: 1, 4: 1}, 1.2, BANDS,
+                      BETAS)

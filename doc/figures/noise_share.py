@@ -22,7 +22,7 @@ def main():
     print("share  Ci1_pF  Ci2_pF  betaCL_i2_fF  first_GBWxCL  shared_GBWxCL  sum (MHz pF)")
     for share in SHARES:
         stages, _ = caps.size(Loop(timing, scaled), data["osr"], fs, data["bw_hz"], BAND_LOW, data["scaling"]["vref_v"],
-                              data["sweep"]["max_stable_dbfs"], data["noise"]["quantization_v2"], ports, windows,
+                              data["noise"]["amplitude_dbfs"], data["noise"]["quantization_v2"], ports, windows,
                               budget.ALPHA, shares={2: share, **later})
         by = {s.stage: s for s in stages}
         beta = {k: budget.beta_of(s.farads("ci"), s.farads("cs"), s.farads("cdac"), s.farads("cres"), ports.cin)

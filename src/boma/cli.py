@@ -51,7 +51,7 @@ def _parser():
     lut.add_argument("--vdd", type=float, default=1.2)
     lut.add_argument("--devices", nargs="+", default=list(kit.DEVICES))
     lut.add_argument("--corners", nargs="+", default=list(kit.PROCESSES))
-    lut.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
+    lut.add_argument("--temps", nargs="+", type=float, help="temperatures in C (default: those of the specification)")
     lut.add_argument("--lengths", nargs="+", type=float,
                      help="L values in um, the only ones a lookup accepts (default: 12 from 0.35 to 4)")
     lut.add_argument("-o", "--output", default="build/lut", help="folder of the tables")
@@ -100,7 +100,8 @@ def _lut(arguments):
     try:
         grid = sweep.Grid(arguments.vdd, **({"lengths": tuple(arguments.lengths)} if arguments.lengths else {}))
         grid.check()
-        todo = sweep.jobs(arguments.devices, arguments.corners, arguments.temps)
+        temps = sweep.TEMPS_C if arguments.temps is None else arguments.temps
+        todo = sweep.jobs(arguments.devices, arguments.corners, temps)
     except (TableError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -117,7 +118,15 @@ def _lut(arguments):
 
 
 def _lookup(arguments):
+    import math
+
     from .gmid import Table, TableError
+
+    for name in ("l", "finger", "vds", "vsb", "vgs", "gm_id"):
+        value = getattr(arguments, name)
+        if value is not None and not math.isfinite(value):
+            print(f"error: --{name.replace('_', '-')} {value:g} is not a finite number", file=sys.stderr)
+            return 2
 
     try:
         table = Table.load(arguments.table)
@@ -227,19 +236,25 @@ def _requirements_report(data):
     for row in data["capacitors"]["stages"]:
         lines.append(f"{row['stage']:>5}  {row['unit_f'] * 1e15:8.2f} {row['ci']:>4} {row['cs']:>3} {row['cdac']:>5} "
                      f"{row['cres']:>5} {row['ci_f'] * 1e12:7.3f} {row['cs_f'] * 1e12:8.4f}")
-    lines.append("amp      window_ns  beta    CL_fF   dVo_V   move_V  kick_V  GBW_MHz  SR_step  SR_kick (V/us)")
+    lines.append("amp      window_ns  beta    CL_fF   dVo_V   move_V  e0_V    ln(e0/band) t_slew_ns t_lin_ns "
+                 "GBW_eq3 GBW (MHz) SR (V/us)  kick_V")
     for row in data["amplifiers"]["own"]:
         lines.append(f"own {row['stage']}    {row['window_ns']:8.2f}  {row['beta']:.4f} "
-                     f"{(row['cl_f'] or 0) * 1e15:8.1f}  {row['dvo_v']:.4f}     -       -     "
-                     f"{row['gbw_hz'] / 1e6:7.2f}  {row['slew_step_v_per_s'] / 1e6:7.2f}     -")
+                     f"{(row['cl_f'] or 0) * 1e15:8.1f}  {row['dvo_v']:.4f}     -       -          -          -"
+                     f"        -  {row['gbw_eq3_hz'] / 1e6:7.2f}      -    {row['slew_step_v_per_s'] / 1e6:7.2f}       -")
     shared = data["amplifiers"]["shared"]
     for slot, row in shared["slots"].items():
         lines.append(f"shared {slot} {row['window_ns']:8.2f}  {row['beta']:.4f} {row['cl_f'] * 1e15:8.1f}  "
-                     f"{row['dvo_v']:.4f}  {row['move_v']:.4f}  {row['kick_v']:.4f}  {row['gbw_hz'] / 1e6:7.2f}  "
-                     f"{row['slew_step_v_per_s'] / 1e6:7.2f}  {row['slew_kick_v_per_s'] / 1e6:7.2f}")
+                     f"{row['dvo_v']:.4f}  {row['move_v']:.4f}  {row['e0_v']:.4f}  {row['ln_e0_band']:9.3f}  "
+                     f"{row['t_slew_ns']:8.2f} {row['t_lin_ns']:8.2f}  {row['gbw_eq3_hz'] / 1e6:7.2f} "
+                     f"{row['gbw_hz'] / 1e6:7.2f}    {row['slew_v_per_s'] / 1e6:7.2f}    {row['kick_v']:.4f}")
     worst = shared["worst"]
-    lines.append(f"worst slots: GBW {worst['gbw']}, slew {worst['slew']}, phase margin {worst['phase_margin']}, "
-                 f"settling {worst['settling']}; A0 at least {shared['a0_min_db']:.2f} dB for both op-amps")
+    lines.append(f"T_lin keeps {100 * shared['allowance']:g} % of the window back for corners and extraction; "
+                 f"the kick is the first stage's linear-range figure and sets no slew floor")
+    lines.append(f"worst slots: sizer's GBW {worst['gbw']} ({shared['gbw_hz'] / 1e6:.2f} MHz), eq. (3) floor "
+                 f"{worst['gbw_eq3']} ({shared['gbw_eq3_hz'] / 1e6:.2f} MHz), slew {worst['slew']} "
+                 f"({shared['slew_v_per_s'] / 1e6:.2f} V/us), phase margin {worst['phase_margin']}, settling "
+                 f"{worst['settling']}; A0 at least {shared['a0_min_db']:.2f} dB for both op-amps")
     for law, row in data["current_model"].items():
         lines.append(f"current model ({law}): {row['ours']:.3f} against {row['conventional']:.3f} first op-amp "
                      f"units for one op-amp per stage, ratio {row['ratio']:.3f}")

@@ -83,11 +83,24 @@ def agreement(job, grid, folder, table):
     return worst
 
 
+def whole_grid():
+    """Every device, corner and temperature of the specification."""
+    return sweep.jobs(list(kit.DEVICES), list(kit.PROCESSES), list(sweep.TEMPS_C))
+
+
+def lut_arguments(output, folder, extra=()):
+    """Arguments of `boma-sizer lut` that build the tables of whole_grid()."""
+    todo = whole_grid()
+    devices = list(dict.fromkeys(job.device for job in todo))
+    corners = list(dict.fromkeys(job.process for job in todo))
+    temps = [f"{temp:g}" for temp in dict.fromkeys(job.temp for job in todo)]
+    return ["lut", "--vdd", "1.2", "--devices", *devices, "--corners", *corners, "--temps", *temps,
+            "-o", str(output), "--folder", str(folder), *extra]
+
+
 def lut_command(workers, output, folder, extra=()):
     """Wall and CPU seconds of `boma-sizer lut` on the whole grid with BOMA_JOBS workers."""
-    command = [sys.executable, "-m", "boma.cli", "lut", "--vdd", "1.2", "--devices", *kit.DEVICES,
-               "--corners", *kit.PROCESSES, "--temps", "-40", "27", "85", "-o", str(output), "--folder", str(folder),
-               *extra]
+    command = [sys.executable, "-m", "boma.cli", *lut_arguments(output, folder, extra)]
     start, cpu = time.monotonic(), _children_cpu()
     done = subprocess.run(command, env=dict(os.environ, BOMA_JOBS=str(workers)), capture_output=True, text=True)
     wall, cpu = time.monotonic() - start, _children_cpu() - cpu
@@ -104,7 +117,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     grid = sweep.Grid()
-    todo = sweep.jobs(list(kit.DEVICES), list(kit.PROCESSES), list(sweep.TEMPS_C))
+    todo = whole_grid()
     results = {"machine_cores": os.cpu_count(), "runs": []}
 
     for workers in arguments.workers:

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, spice
+from .sweep import TEMPS_C
 from .table import GridError, TableError, path_for
 
 TOLERANCE = 0.02
@@ -191,15 +192,16 @@ def draw(tables, seed=CORNER_SEED, per_table=POINTS_PER_TABLE, gm_id_range=GM_ID
     return points
 
 
-def noise_deck(device, l, finger, vgs, vds, vsb, corner, gain=1000.0):
-    """Drain noise of one device read through a current-controlled source into a noiseless 1 ohm load,
-    at 1 Hz (flicker and thermal) and at 100 MHz (thermal, with the flicker part a thousandth of it)."""
+def noise_deck(device, l, finger, vgs, vds, vsb, corner, gain=1000.0, fingers=1):
+    """Drain noise of one device of `fingers` fingers read through a current-controlled source into a noiseless
+    1 ohm load, at 1 Hz (flicker and thermal) and at 100 MHz (thermal, with the flicker part below 1 % at the
+    check's points)."""
     sign = 1 if device.startswith("n") else -1
     model = kit.device(device)
     return "\n".join([
         kit.header(corner).rstrip(),
         f"vd d 0 {sign * vds:.6g}", "vsense d dm 0", f"vg g 0 dc {sign * vgs:.6g} ac 1", f"vb b 0 {-sign * vsb:.6g}",
-        kit.fet("xm", "dm", "g", "0", "b", model, l, finger),
+        kit.fet("xm", "dm", "g", "0", "b", model, l, round(finger * fingers, 9), fingers),
         f"fcopy 0 out vsense {gain:g}", "rload out 0 1 noisy=0",
         ".control", "noise v(out) vg lin 1 1 1", f"let noise_1hz = (onoise_spectrum / {gain:g})^2", "print noise_1hz",
         "noise v(out) vg lin 1 1e8 1e8", f"let noise_100meg = (onoise_spectrum / {gain:g})^2", "print noise_100meg",
@@ -207,19 +209,36 @@ def noise_deck(device, l, finger, vgs, vds, vsb, corner, gain=1000.0):
 
 
 NOISE_FIGURES = {"noise_1hz": ("sth", "sfl"), "noise_100meg": ("sth",)}
+# one finger of each device on the grid, and many narrow fingers at the fast cold corner, where the current
+# factor is largest
+NOISE_POINTS = (
+    Point("nfet_01v8_lvt", 1.0, 2.0, 1, 0.6, 0.2, vgs=0.6),
+    Point("pfet_01v8_lvt", 1.0, 2.0, 1, 0.6, 0.2, vgs=0.6),
+    Point("pfet_01v8_lvt", 0.5, 7.0, 10, 0.6, 0.2, vgs=0.53, process="ff", temp=-40.0),
+    Point("pfet_01v8_lvt", 0.5, 25.9, 37, 0.6, 0.2, vgs=0.53, process="ff", temp=-40.0),
+)
 
 
-def noise(table, l, finger, vgs, vds, vsb, folder):
-    """The table's densities of one finger at a grid point against a second noise simulation:
-    {figure: (table, direct)}."""
+def noise(table, l, finger, vgs, vds, vsb, folder, fingers=1):
+    """The table's densities of a device of `fingers` fingers against a second noise simulation of the drawn
+    device: {figure: (table, direct)}."""
     corner = kit.Corner(table.process, table.temp, table.vdd)
-    found = spice.run(noise_deck(table.device, l, finger, vgs, vds, vsb, corner), folder, "noise")
+    found = spice.run(noise_deck(table.device, l, finger, vgs, vds, vsb, corner, fingers=fingers), folder, "noise")
     pairs = {}
     for figure, parts in NOISE_FIGURES.items():
         if figure not in found:
             raise spice.SpiceError(f"the noise run printed no {figure}; see {Path(folder) / 'noise.log'}")
-        pairs[figure] = (sum(table.look(name, l, finger, 1, vds, vsb, vgs=vgs) for name in parts), found[figure])
+        if not math.isfinite(found[figure]) or found[figure] <= 0:
+            raise spice.SpiceError(f"the noise run gave {figure} = {found[figure]:g} A^2/Hz, which must be a positive "
+                                   f"number; see {Path(folder) / 'noise.log'}")
+        pairs[figure] = (sum(table.look(name, l, finger, fingers, vds, vsb, vgs=vgs) for name in parts),
+                         found[figure])
     return pairs
+
+
+def noise_misses(pairs, tolerance=TOLERANCE):
+    """Figures of one noise point whose table and direct densities differ by more than the tolerance."""
+    return [figure for figure, (ours, direct) in pairs.items() if not abs(ours / direct - 1) <= tolerance]
 
 
 def _table_rows(rows, names=FIGURES):
@@ -256,7 +275,7 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/lut")
     parser.add_argument("--folder", default="build/runs/lut_check")
     parser.add_argument("--corners", nargs="+", default=list(kit.PROCESSES))
-    parser.add_argument("--temps", nargs="+", type=float, default=[-40.0, 27.0, 85.0])
+    parser.add_argument("--temps", nargs="+", type=float, default=list(TEMPS_C))
     parser.add_argument("--points", type=int, default=POINTS_PER_TABLE, help="random points per table")
     parser.add_argument("--seed", type=int, default=CORNER_SEED)
     arguments = parser.parse_args(argv)
@@ -265,6 +284,7 @@ def main(argv=None):
         typical = load_tables(arguments.tables, [(device, "tt", 27.0) for device in kit.DEVICES])
         corners = load_tables(arguments.tables, [(device, process, float(temp)) for device in kit.DEVICES
                                                  for process in arguments.corners for temp in arguments.temps])
+        noisy = load_tables(arguments.tables, sorted({point.table for point in NOISE_POINTS}))
     except (TableError, kit.KitError) as error:
         print(f"error: {error}")
         return 2
@@ -289,12 +309,15 @@ def main(argv=None):
     status |= bool(grid_misses(rows))
     print()
 
-    for table in typical.values():
-        pairs = noise(table, 1.0, 2.0, 0.6, 0.6, 0.2, folder / f"noise_{table.device}")
-        print(f"{table.device} L 1 um, 2 um finger, VGS 0.6 V, VDS 0.6 V, VSB 0.2 V: " + ", ".join(
+    for index, point in enumerate(NOISE_POINTS):
+        pairs = noise(noisy[point.table], point.l, point.finger, point.vgs, point.vds, point.vsb,
+                      folder / f"noise{index}", point.nf)
+        print(f"{point.label}: " + ", ".join(
             f"{figure} table {ours:.4e} against {direct:.4e} A^2/Hz ({100 * (ours / direct - 1):+.3f} %)"
             for figure, (ours, direct) in pairs.items()))
-        status |= any(abs(ours / direct - 1) > TOLERANCE for ours, direct in pairs.values())
+        for figure in noise_misses(pairs):
+            print(f"miss: {figure} {100 * (pairs[figure][0] / pairs[figure][1] - 1):+.2f} % at {point.label}")
+            status = 1
 
     points = draw(corners, arguments.seed, arguments.points)
     rows = compare(corners, points, folder / "corners")

@@ -1,3 +1,4 @@
+import math
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -57,6 +58,15 @@ class Grid:
                 for start in range(0, len(self.lengths), LENGTHS_PER_DECK)]
 
     def check(self):
+        for name in ("vdd", "step"):
+            if not math.isfinite(getattr(self, name)):
+                raise TableError(f"{name} {getattr(self, name):g} V is not a finite number")
+        if self.step <= 0:
+            raise TableError(f"step {self.step:g} V must be positive")
+        for name in ("lengths", "fingers", "vsb"):
+            for value in getattr(self, name):
+                if not math.isfinite(value):
+                    raise TableError(f"the {name} of the grid hold {value:g}, which is not a finite number")
         low, high = kit.VDD_RANGE
         if not low <= self.vdd <= high:
             raise TableError(f"vdd {self.vdd:g} V is outside {low:g} to {high:g} V")
@@ -96,6 +106,9 @@ def jobs(devices, corners, temps):
         kit.device(device)
     for corner in corners:
         kit.check_process(corner)
+    for temp in temps:
+        if not math.isfinite(temp):
+            raise TableError(f"temperature {temp:g} C is not a finite number")
     return [Job(device, corner, float(temp)) for device in devices for corner in corners for temp in temps]
 
 

@@ -25,7 +25,9 @@ FIGURES = ("gm_id", "id_w", "gm_gds", "ft", "vdsat", "vth", "vgs", "cdd", "cjd",
 # figures of the whole device, which grow with the finger count
 EXTENSIVE = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd_intrinsic", "sth", "sfl", "cdd", "cjd", "cjs")
 # figures that carry the current factor of several fingers
-CURRENTS = ("id", "gm", "gds", "gmb", "id_w", "ft")
+# sfl is left unscaled and misses by several per cent for many narrow fingers at ff and ss. In direct noise runs
+# it moved as the factor to a power of 2 to 2.8 that changes with the bias, and no fixed power fits it.
+CURRENTS = ("id", "gm", "gds", "gmb", "id_w", "ft", "sth")
 UNITS = {"l": "um", "finger": "um", "vgs": "V", "vds": "V", "vsb": "V", "id": "A", "gm": "S", "gds": "S",
          "gmb": "S", "cgg": "F", "cgs": "F", "cgd": "F", "cdd_intrinsic": "F", "cjd": "F", "cjs": "F", "vth": "V",
          "vdsat": "V", "sth": "A^2/Hz", "sfl": "A^2/Hz at 1 Hz", "gm_id": "1/V", "id_w": "A/um", "gm_gds": "",
@@ -244,6 +246,8 @@ class Table:
 
     @staticmethod
     def _bracket(axis, value, name):
+        if not math.isfinite(value):
+            raise GridError(f"{name} = {value:g} is not a finite number")
         if not axis[0] - EDGE <= value <= axis[-1] + EDGE:
             raise GridError(f"{name} = {value:g} lies outside the grid ({axis[0]:g} to {axis[-1]:g}); "
                             "the tables are never extrapolated")
@@ -308,6 +312,8 @@ class Table:
     # LOOKUP
     def vgs_at(self, gm_id, l, finger, fingers, vds, vsb):
         """VGS where gm/ID falls to gm_id, on the strong-inversion side of its peak."""
+        if not math.isfinite(gm_id):
+            raise GridError(f"gm/ID = {gm_id:g} /V is not a finite number")
         x = self.curve("gm_id", l, finger, vds, vsb)
         offset = self.shift(l, finger, fingers)
         if not np.all(np.isfinite(x)):
@@ -343,8 +349,8 @@ class Table:
 
     def look(self, name, l, finger, fingers, vds, vsb, vgs=None, gm_id=None):
         """A figure of a device of `fingers` fingers at a table length and finger width, at (VDS, VSB) and either
-        VGS or gm/ID. One finger is read at VGS less the threshold shift of the finger count, its currents
-        scaled by the current factor; figures in EXTENSIVE are of the whole device."""
+        VGS or gm/ID. One finger is read at VGS less the threshold shift of the finger count, its currents and
+        thermal noise scaled by the current factor; figures in EXTENSIVE are of the whole device."""
         if (vgs is None) == (gm_id is None):
             raise TableError("give exactly one of vgs and gm_id")
         if gm_id is not None:

@@ -9,7 +9,10 @@ from .records import UNSTABLE, inputs
 
 BITS = 12
 ALPHA = math.log(2 ** BITS)  # time constants of 12-bit settling
-MIRROR_V = 1e-3  # states closer than this to a kept one or its mirror image are the same start
+# Share of the switch window kept back from the sizer's linear settling for what its slowest-point GBW does not
+# see: the passive corners, a second pole that the picked slot does not set, and the parasitics of extraction.
+ALLOWANCE = 0.2
+APART = 0.05  # start states within this of each other both in kick and in e0 are one state
 
 
 def _number(name, value, low=0.0, high=math.inf, closed_high=True):
@@ -33,6 +36,35 @@ def slew_v_per_s(gbw, beta, step):
 
 def a0_min(osr):
     return 10.0 * osr
+
+
+def band_of(step):
+    """Settle band of a slot: 2^-BITS of its largest step."""
+    return _number("step", step) / 2 ** BITS
+
+
+def settling(beta, window, e0, band, dvo, kick=0.0, allowance=ALLOWANCE):
+    """The sizer's GBW figure of a slot, ln(e0/band) / (2 pi beta T_lin), with its slew floor and time budget.
+
+    T_lin is the window less the allowance and less the slewing time. At the slew floor of eq. (4),
+    2 pi GBW beta dVo, the input pair's linear range is beta dVo, so an input kick past it slews the output for
+    (kick / beta - dVo) / SR. Both terms scale with the closed loop's time constant tau = 1 / (2 pi beta GBW),
+    which makes the figure a closed form."""
+    beta = _number("beta", beta, high=1.0)
+    window = _number("window", window)
+    e0, band, dvo = _number("e0", e0), _number("band", band), _number("dVo", dvo)
+    allowance = _number("allowance", allowance, high=1.0, closed_high=False)
+    if isinstance(kick, bool) or not isinstance(kick, Real) or not math.isfinite(kick):
+        raise LoopError(f"the input kick must be a finite number, got {kick!r}")
+    if not e0 > band:
+        raise LoopError(f"e0 of {e0:g} V lies inside the settle band of {band:g} V, so there is nothing to settle")
+    logarithm = math.log(e0 / band)
+    beyond = max(0.0, abs(kick) / (beta * dvo) - 1)
+    tau = window * (1 - allowance) / (logarithm + beyond)
+    gbw = 1 / (2 * math.pi * beta * tau)
+    return {"ln_e0_band": logarithm, "allowance_s": window * allowance, "t_slew_s": tau * beyond,
+            "t_lin_s": tau * logarithm, "gbw_hz": gbw, "slew_v_per_s": slew_v_per_s(gbw, beta, dvo),
+            "demand": logarithm / beta, "kick_over_linear": abs(kick) / (beta * dvo)}
 
 
 def beta_of(ci, cs, cdac, cres, cin):
@@ -65,10 +97,11 @@ def worst(values, largest=True):
 
 
 PICKS = {
-    "gbw": ("beta", False, "least feedback factor"),
-    "slew": ("slew_kick_v_per_s", True, "largest slew from the input kick"),
+    "gbw_eq3": ("beta", False, "least feedback factor, the paper's eq. (3) floor"),
+    "gbw": ("gbw_hz", True, "largest GBW figure of the sizer"),
+    "slew": ("slew_v_per_s", True, "largest slew floor, eq. (4) with the larger of step and move"),
     "phase_margin": ("beta_cl_f", True, "largest beta x CL"),
-    "settling": ("cl_over_beta_f", True, "heaviest capacitor set, largest CL / beta"),
+    "settling": ("demand", True, "largest settling demand, ln(e0/band) / beta"),
 }
 
 
@@ -122,9 +155,42 @@ def slot_states(loop, polarity, vref):
     return found
 
 
-def kicks(loop, records, amplitude_dbfs, points, weights, polarity, vref, keep=3):
-    """Largest |input kick| of every record in every shared slot, and the `keep` worst records per slot with
-    their start states, steps and samples. weights maps slot to kick_weights(...)."""
+def _apart(one, other, apart):
+    def distance(a, b):
+        return abs(abs(a) - abs(b)) / max(abs(a), abs(b), 1e-30)
+    return distance(one["kick_v"], other["kick_v"]) > apart or distance(one["e0_v"], other["e0_v"]) > apart
+
+
+def choose(by_demand, by_kick, keep=3, apart=APART):
+    """The exported start states of a slot: the worst by settling demand, then the worst by input kick and on down
+    that ranking. A state within `apart` of an earlier one both in kick and in e0 is the same start and is skipped,
+    which also drops the mirror image of a kept state."""
+    demand = sorted(by_demand, key=lambda row: -row["demand"])
+    kick = sorted(by_kick, key=lambda row: -abs(row["kick_v"]))
+    if not demand or not kick:
+        raise LoopError("no start states to choose from")
+    chosen = [dict(demand[0], ranked_by="demand")]
+    for row in kick:
+        if len(chosen) == keep:
+            break
+        if all(_apart(row, other, apart) for other in chosen):
+            chosen.append(dict(row, ranked_by="kick"))
+    if len(chosen) < keep:
+        raise LoopError(f"only {len(chosen)} start states differ by more than {apart:.0%} in kick or e0, not {keep}")
+    return chosen
+
+
+NAMES = ("xprev", "xheld", "xin", "xdac", "xres", "xnext")
+
+
+def starts(loop, records, amplitude_dbfs, points, weights, polarity, vref, bands, betas, keep=3):
+    """Start states of every shared slot, from every record's sample of largest |input kick| and of largest e0,
+    the distance from the previous slot's output to the final value. weights maps slot to kick_weights(...), bands
+    and betas map slot to its settle band and feedback factor. Returns per slot the largest kick and e0 and the
+    `keep` states that choose() exports.
+
+    The output just after the switches close is kept with each state but is no start for e0, because the charge
+    balance leaves the compensation capacitor off the output node and so overstates the jump."""
     timing = loop.timing
     order, depth = loop.order, loop.depth
     width = len(records)
@@ -132,9 +198,9 @@ def kicks(loop, records, amplitude_dbfs, points, weights, polarity, vref, keep=3
     x = np.zeros((order, width))
     history = np.tile([r.history for r in records], (depth, 1)).astype(float)
     states = slot_states(loop, polarity, vref)
-    best = {slot: np.full(width, -1.0) for slot in states}
-    held = {slot: np.zeros((7, width)) for slot in states}
-    at = {slot: np.zeros(width, dtype=int) for slot in states}
+    best = {slot: {rank: np.full(width, -1.0) for rank in ("kick", "e0")} for slot in states}
+    held = {slot: {rank: np.zeros((7, width)) for rank in ("kick", "e0")} for slot in states}
+    at = {slot: {rank: np.zeros(width, dtype=int) for rank in ("kick", "e0")} for slot in states}
     lost = np.zeros(width, dtype=bool)
     for n in range(points):
         u = scale * table[n, pick]
@@ -142,41 +208,41 @@ def kicks(loop, records, amplitude_dbfs, points, weights, polarity, vref, keep=3
         lost |= np.abs(new).max(axis=0) > UNSTABLE
         for slot, state in states.items():
             values = state(new, x, history)
-            kick = sum(w * v for w, v in zip(weights[slot][0], values))
-            larger = np.abs(kick) > best[slot]
-            if larger.any():
-                best[slot] = np.where(larger, np.abs(kick), best[slot])
-                stage = int(slot[1:])
-                final = vref * polarity[stage] * new[stage - 1]
-                for row, value in enumerate([*values, final]):
-                    held[slot][row] = np.where(larger, value, held[slot][row])
-                at[slot] = np.where(larger, n, at[slot])
+            stage = int(slot[1:])
+            final = vref * polarity[stage] * new[stage - 1]
+            kick = np.abs(sum(w * v for w, v in zip(weights[slot][0], values)))
+            e0 = np.abs(final - values[0])
+            for rank, figure in (("kick", kick), ("e0", e0)):
+                larger = figure > best[slot][rank]
+                if larger.any():
+                    best[slot][rank] = np.where(larger, figure, best[slot][rank])
+                    for row, value in enumerate([*values, final]):
+                        held[slot][rank][row] = np.where(larger, value, held[slot][rank][row])
+                    at[slot][rank] = np.where(larger, n, at[slot][rank])
         history[1:] = history[:-1].copy()
         history[0] = np.where(new[order - 1] >= 0, 1.0, -1.0)
         x = new
     if lost.any():
         raise LoopError(f"{int(lost.sum())} records run away at {amplitude_dbfs:g} dBFS while their kicks are read")
 
-    names = ("xprev", "xheld", "xin", "xdac", "xres", "xnext", "final")
     found = {}
     for slot in states:
-        rows, kept = [], []
-        for index in np.argsort(-best[slot], kind="stable"):
-            if len(rows) == keep:
-                break
-            # a record of the opposite sign gives the mirror image of a state already kept, which a
-            # differential op-amp settles alike
-            vector = held[slot][:6, index]
-            if any(np.allclose(vector, sign * other, atol=MIRROR_V) for other in kept for sign in (1, -1)):
-                continue
-            kept.append(vector)
-            row = {name: float(held[slot][i, index]) + 0.0 for i, name in enumerate(names)}
-            output = float(weights[slot][1] @ [row[name] for name in names[:6]])
-            rows.append({"record": records[index].name, "sample": int(at[slot][index]),
-                         "kick_v": float(weights[slot][0] @ [row[name] for name in names[:6]]),
-                         "output_after_close_v": output, "step_v": row["final"] - row["xheld"],
-                         "move_v": row["final"] - row["xprev"], **row})
-        found[slot] = {"largest_kick_v": float(best[slot].max()), "states": rows}
+        band, beta = bands[slot], betas[slot]
+        ranked = {}
+        for rank in ("kick", "e0"):
+            rows = []
+            for index in range(width):
+                row = {name: float(held[slot][rank][i, index]) + 0.0 for i, name in enumerate(NAMES + ("final",))}
+                vector = [row[name] for name in NAMES]
+                e0 = abs(row["final"] - row["xprev"])
+                rows.append({"record": records[index].name, "sample": int(at[slot][rank][index]),
+                             "kick_v": float(weights[slot][0] @ vector),
+                             "output_after_close_v": float(weights[slot][1] @ vector),
+                             "e0_v": e0, "demand": math.log(e0 / band) / beta if e0 > band else 0.0,
+                             "step_v": row["final"] - row["xheld"], "move_v": row["final"] - row["xprev"], **row})
+            ranked[rank] = rows
+        found[slot] = {"largest_kick_v": float(best[slot]["kick"].max()), "largest_e0_v": float(best[slot]["e0"].max()),
+                       "states": choose(ranked["e0"], ranked["kick"], keep)}
     return found
 
 

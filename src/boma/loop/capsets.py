@@ -30,15 +30,19 @@ def text(data, plan_name, output="benches/opamp_shared/capsets.inc"):
     lines += ["", "* SETTLE BAND", "* the largest step of each slot, whose 2^-12 is the band of all its states",
               ".param " + " ".join(f"dvo_{slot}={row['dvo_v']:.5f}" for slot, row in slots.items()),
               "", "* START STATES",
-              "* Three per slot, largest input kick first, in differential volts: the previous slot's output, the own",
-              "* held state, the sampled input on Cs, the DAC level on Cdac and the next stage's capacitor."]
+              "* Three per slot: the worst by settling demand, ln(e0/band)/beta, then the two worst by input kick that",
+              "* lie apart from it. In differential volts: the previous slot's output, the own held state, the",
+              "* sampled input on Cs, the DAC level on Cdac and the next stage's capacitor."]
     for slot in slots:
         rows = states[slot]
         if len(rows) != 3:
             raise LoopError(f"slot {slot} has {len(rows)} start states, not 3")
         for index, row in enumerate(rows, 1):
-            lines.append(f"* {slot}_{index}: {row['record']}, sample {row['sample']}, kick {row['kick_v']:+.4f} V, "
-                         f"step {row['step_v']:+.4f} V")
+            try:
+                lines.append(f"* {slot}_{index}: worst by {row['ranked_by']}, {row['record']}, sample {row['sample']}, "
+                             f"kick {row['kick_v']:+.4f} V, e0 {row['e0_v']:.4f} V, step {row['step_v']:+.4f} V")
+            except KeyError as missing:
+                raise LoopError(f"start state {slot}_{index} has no {missing}; write the plan again") from None
         for index, row in enumerate(rows, 1):
             lines.append(".param " + " ".join(f"{name}_{slot}_{index}={row[name]:.6f}"
                                               for name in ("xprev", "xheld", "xin", "xdac", "xnext")))

@@ -312,8 +312,9 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
     quantization = caps.signal_power(vref, figures["peak_at"]) / 10 ** (figures["peak_sqnr"] / 10)
     shared = timing.shared
 
+    # the noise budget is taken at the amplitude at which the swings are scaled, not at the largest stable one
     def sized(coefficients):
-        return caps.size(Loop(timing, coefficients), osr, fs, bw, BAND_LOW, vref, figures["stable"], quantization,
+        return caps.size(Loop(timing, coefficients), osr, fs, bw, BAND_LOW, vref, amplitude, quantization,
                          ports, windows, budget.ALPHA, snr_db, shares, unit, tolerance, ceiling)
 
     def betas(stages):
@@ -369,18 +370,28 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
         cnext = by[stage + 1].farads("cs") if stage < order else quantizer_cap
         beta = slot_betas[stage]
         cl = budget.load_of(s.farads("ci"), beta, cnext, ports.cout)
+        step = float(steps_v[stage - 1] * vref)
         weights[f"i{stage}"] = budget.kick_weights(s.farads("ci"), s.farads("cs"), s.farads("cdac"), s.farads("cres"),
                                                    ports.cin, ports.cout, cnext)
-        gbw = budget.gbw_hz(beta, windows[stage])
         rows[f"i{stage}"] = {"stage": stage, "window_ns": windows[stage] * 1e9, "beta": beta, "cnext_f": cnext,
                              "cl_f": cl, "beta_cl_f": beta * cl, "cl_over_beta_f": cl / beta,
-                             "dvo_v": float(steps_v[stage - 1] * vref), "move_v": moves[stage], "gbw_hz": gbw,
-                             "slew_step_v_per_s": budget.slew_v_per_s(gbw, beta, steps_v[stage - 1] * vref),
-                             "slew_move_v_per_s": budget.slew_v_per_s(gbw, beta, moves[stage])}
-    kicked = budget.kicks(loop, record_set, amplitude, points, weights, polarity, vref)
+                             "dvo_v": step, "move_v": moves[stage], "band_v": budget.band_of(step),
+                             "gbw_eq3_hz": budget.gbw_hz(beta, windows[stage])}
+    found_starts = budget.starts(loop, record_set, amplitude, points, weights, polarity, vref,
+                                 {slot: row["band_v"] for slot, row in rows.items()},
+                                 {slot: row["beta"] for slot, row in rows.items()})
     for slot, row in rows.items():
-        row["kick_v"] = kicked[slot]["largest_kick_v"]
-        row["slew_kick_v_per_s"] = 2 * math.pi * row["gbw_hz"] * row["kick_v"]
+        states = found_starts[slot]["states"]
+        e0 = max(state["e0_v"] for state in states)
+        slew_step = max(row["dvo_v"], row["move_v"])
+        kick = found_starts[slot]["largest_kick_v"]
+        figure = budget.settling(row["beta"], windows[row["stage"]], e0, row["band_v"], slew_step, kick)
+        row.update({"e0_v": e0, "e0_state": f"{slot}_{[state['e0_v'] for state in states].index(e0) + 1}",
+                    "ln_e0_band": figure["ln_e0_band"], "demand": figure["demand"],
+                    "allowance_ns": figure["allowance_s"] * 1e9, "t_slew_ns": figure["t_slew_s"] * 1e9,
+                    "t_lin_ns": figure["t_lin_s"] * 1e9, "gbw_hz": figure["gbw_hz"], "slew_dvo_v": slew_step,
+                    "slew_v_per_s": figure["slew_v_per_s"], "kick_v": kick,
+                    "kick_over_linear": figure["kick_over_linear"]})
     picks = budget.pick_worst(rows)
     a0 = budget.a0_min(osr)
 
@@ -390,7 +401,7 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
         gbw = budget.gbw_hz(beta, windows[k])
         own.append({"stage": k, "window_ns": windows[k] * 1e9, "beta": beta,
                     "cl_f": budget.load_of(by[k].farads("ci"), beta, by[k + 1].farads("cs"), ports.cout),
-                    "dvo_v": float(steps_v[k - 1] * vref), "gbw_hz": gbw,
+                    "dvo_v": float(steps_v[k - 1] * vref), "gbw_eq3_hz": gbw,
                     "slew_step_v_per_s": budget.slew_v_per_s(gbw, beta, steps_v[k - 1] * vref)})
     loads = {row["stage"]: row["cl_f"] for row in own} | {row["stage"]: row["cl_f"] for row in rows.values()}
     ratio = {}
@@ -400,7 +411,6 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
                                                    [loads[k] for k in range(1, order + 1)])
         ratio[law] = {"ours": found_current.ours, "conventional": found_current.conventional,
                       "ratio": found_current.ours / found_current.conventional}
-    worst_gbw = rows[picks["gbw"]]["gbw_hz"]
     return {
         "ports": {"source": ports.source, "cin_f": ports.cin, "cout_f": ports.cout,
                   "noise_band_v2_per_hz": ports.noise_band, "noise_white_v2_per_hz": ports.noise_white},
@@ -421,12 +431,14 @@ def requirements(data, ports, snr_db=caps.SNR_DB, shares=None, unit=caps.UNIT, t
                        "peaks_v": [float(x * vref) for x in peaks_v]},
         "amplifiers": {
             "own": own,
-            "shared": {"slots": rows, "worst": picks, "gbw_hz": worst_gbw,
-                       "slew_v_per_s": rows[picks["slew"]]["slew_kick_v_per_s"],
+            "shared": {"slots": rows, "worst": picks, "gbw_hz": rows[picks["gbw"]]["gbw_hz"],
+                       "gbw_eq3_hz": rows[picks["gbw_eq3"]]["gbw_eq3_hz"],
+                       "slew_v_per_s": rows[picks["slew"]]["slew_v_per_s"],
+                       "allowance": budget.ALLOWANCE, "apart": budget.APART,
                        "a0_min": a0, "a0_min_db": 20 * math.log10(a0)},
             "alpha": budget.ALPHA, "a0_min": a0, "a0_min_db": 20 * math.log10(a0),
         },
-        "start_states": {slot: value["states"] for slot, value in kicked.items()},
+        "start_states": {slot: value["states"] for slot, value in found_starts.items()},
         "current_model": ratio,
     }
 

@@ -94,12 +94,17 @@ make test
 ```
 
 `make demo` builds opamp_shared from source (schematic and layout) and runs signoff on it.
-`make test` runs the test suite. Run `make install` first to use a virtual environment in
-.venv, which every target then takes in place of python3.
+`make test` runs the test suite. Each of the two commands does the whole set-up that it needs
+on its own. When .venv is missing, or older than pyproject.toml, it is created with python3
+(`BASE_PYTHON` picks another) and the package is installed in it with its test extra, which
+takes about a minute and needs PyPI. `make test` then builds the table slice of `make lutci`
+in build/lut/ when a table of it is missing, about 40 s on 4 workers. `make demo` reads no
+table. Every target runs .venv/bin/python unless `PYTHON` names another interpreter, in which
+case nothing is installed.
 
 | target | what it does |
 |---|---|
-| install | creates .venv and installs the package with its test extra |
+| install | creates .venv and installs the package with its test extra, even when it is there already |
 | cells | writes build/cells/opamp_shared.spice from its sizes file, the schematic that signoff uses |
 | schematic | writes the committed cells/opamp_shared.spice from the same sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |

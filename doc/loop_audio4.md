@@ -5,8 +5,8 @@ single-bit modulator: the clock plan's slot timing and difference equations, an 
 optimised zeros, the coefficients that realise it for exactly those delays, the capacitor
 ratios, and swings scaled to the op-amp's output range. Given the shared op-amp's port
 figures, it adds the capacitors, the noise budget, and for every amplifier and slot the
-feedback factor, load, step, move, input kick, GBW, slew rate and gain that the op-amps are
-sized to. The committed plan of the reference modulator is plans/audio4.json, written by
+feedback factor, load, step, move, start distance, GBW, slew rate and gain that the op-amps
+are sized to. The committed plan of the reference modulator is plans/audio4.json, written by
 
 ```
 make ports     # python -m boma.opamp.ports cells/opamp_shared.spice -o plans/opamp_shared_ports.json
@@ -145,10 +145,13 @@ can rebuild the slot's start state. The earlier columns come from a one-off run 
 
 ## Capacitors and noise
 
-The first stage is sized for a peak SNR of 92 dB at the loop's largest stable amplitude,
--4.5 dBFS, so that the stretch row of 90 dB keeps 2 dB in hand (`--snr-db`). That
-amplitude is 0.713 V peak differential, 0.2555 V^2, so the in-band noise may total
-1.61e-10 V^2. The ideal loop's quantization noise takes 1.2e-14 V^2 of it, and the rest is
+The first stage is sized for a peak SNR of 92 dB at the amplitude at which the swings are
+scaled, -5 dBFS, so that the stretch row of 90 dB keeps 2 dB in hand (`--snr-db`). That
+amplitude is 0.675 V peak differential, 0.2277 V^2, so the in-band noise may total
+1.44e-10 V^2. The plans before this one took the budget at the largest stable amplitude,
+-4.5 dBFS, where stage 4 of the record set peaks at 0.613 V, past the op-amp's 0.6 V range
+(design review, finding 29), and the move to -5 dBFS makes every kT/C-sized capacitor
+12 % larger (Cs1 from 3.711 to 4.164 pF). The ideal loop's quantization noise takes 1.2e-14 V^2 of it, and the rest is
 shared out per stage.
 
 | stage | share of the in-band noise | mean power gain from the state to the input |
@@ -168,19 +171,19 @@ go to kT/C and one third to that stage's op-amp.
 A fifth is close to the least integrator current. At one gm/ID an op-amp's current goes as
 GBW x load, and a larger share for stage 2 lightens the shared op-amp while the first stage
 grows (`python doc/figures/noise_share.py plans/audio4.json`, GBW in MHz times load in pF,
-the shared op-amp taken at its largest GBW and largest load):
+the GBW of eq. (3), the shared op-amp taken at its largest GBW and largest load):
 
 | stage 2's share | Ci1 | Ci2 | beta x CL in i2 | first op-amp | shared op-amp | sum |
 |---|---|---|---|---|---|---|
-| 10 % | 52.6 pF | 6.78 pF | 1301 fF | 111.6 | 54.4 | 166.0 |
-| 15 % | 55.8 pF | 4.52 pF | 932 fF | 111.2 | 39.2 | 150.3 |
-| 20 % | 59.4 pF | 3.39 pF | 748 fF | 114.4 | 31.5 | 145.9 |
-| 25 % | 63.5 pF | 2.71 pF | 636 fF | 119.7 | 26.9 | 146.6 |
-| 30 % | 68.1 pF | 2.26 pF | 562 fF | 126.6 | 23.9 | 150.5 |
-| 40 % | 79.9 pF | 1.69 pF | 468 fF | 145.5 | 20.0 | 165.5 |
+| 10 % | 59.1 pF | 7.60 pF | 1445 fF | 124.8 | 59.6 | 184.4 |
+| 15 % | 62.6 pF | 5.07 pF | 1031 fF | 124.4 | 42.7 | 167.1 |
+| 20 % | 66.6 pF | 3.80 pF | 824 fF | 128.0 | 34.2 | 162.3 |
+| 25 % | 71.2 pF | 3.04 pF | 699 fF | 134.0 | 29.1 | 163.1 |
+| 30 % | 76.4 pF | 2.53 pF | 616 fF | 141.7 | 25.8 | 167.5 |
+| 40 % | 89.6 pF | 1.90 pF | 511 fF | 162.9 | 21.5 | 184.4 |
 
 The shared op-amp alone would prefer a larger share, so the sizer may move stage 2's share
-up by 5 to 10 % for 1 % more integrator current.
+up by 5 % for 0.5 % more integrator current.
 
 Each side of a capacitor C leaves a charge noise of kT C in the sampling and again in the
 integrating phase. A stage therefore adds 4 kT (Cs + Cdac + Cres) / Ci^2 of differential
@@ -191,21 +194,22 @@ to the input of stage 1 (gain 1/b^2) this is the familiar
 
 for Cs1 = Cdac1, taken at 85 C, the hottest signed-off temperature. An op-amp's input
 noise reaches the state multiplied by (Cs + Cdac + Cres + Cin) / Ci. Its white floor is
-sampled over the closed loop's noise bandwidth, pi/2 beta GBW = alpha / 4T (21.7 MHz for the
-first op-amp, 33.0 MHz for the shared one), and its flicker above the floor counts in band
-directly.
+sampled over the closed loop's noise bandwidth, pi/2 beta GBW = alpha / 4T with the GBW of
+eq. (3) (21.7 MHz for the first op-amp, 33.0 MHz for the shared one), and its flicker above
+the floor counts in band directly. The sizer's GBW figure below is up to 1.5 times that of
+eq. (3), so an op-amp built to it samples more of its white floor than this budget counts.
 
 | stage | kT/C in band | op-amp allowance | op-amp white-floor limit | first cut's op-amp |
 |---|---|---|---|---|
-| 1 | 8.38e-11 V^2 | 4.19e-11 V^2 | 6.0e-17 V^2/Hz (7.8 nV/rtHz) | 1.33e-9 V^2 |
-| 2 | 2.15e-11 V^2 | 1.07e-11 V^2 | 3.0e-16 V^2/Hz (17.3 nV/rtHz) | 5.36e-11 V^2 |
-| 3 | 1.07e-12 V^2 | 5.4e-13 V^2 | 1.0e-15 V^2/Hz | 7.7e-13 V^2 |
-| 4 | 3.8e-15 V^2 | 5.4e-13 V^2 | 2.6e-13 V^2/Hz | 3.1e-15 V^2 |
+| 1 | 7.47e-11 V^2 | 3.73e-11 V^2 | 5.4e-17 V^2/Hz (7.3 nV/rtHz) | 1.33e-9 V^2 |
+| 2 | 1.92e-11 V^2 | 9.58e-12 V^2 | 2.7e-16 V^2/Hz (16.4 nV/rtHz) | 5.28e-11 V^2 |
+| 3 | 9.58e-13 V^2 | 4.8e-13 V^2 | 9.9e-16 V^2/Hz | 7.2e-13 V^2 |
+| 4 | 3.8e-15 V^2 | 4.8e-13 V^2 | 2.3e-13 V^2/Hz | 3.1e-15 V^2 |
 
 The plan predicts 92.03 dB with every op-amp at its allowance. The first cut of
 opamp_shared (`make ports`: 26.0 nV/rtHz floor at 1.4 MHz and 105.6 nV/rtHz mean over the
-band, at tt and 27 C) would add five times stage 2's allowance and leave 91.0 dB, so its
-noise is a requirement of the shared op-amp's next sizing. The first op-amp is not drawn
+band, at tt and 27 C) would add 5.5 times stage 2's allowance and leave 90.9 dB, so its
+noise is a requirement of the shared op-amp's next sizing (design review, finding 35). The first op-amp is not drawn
 yet, and its floor limit is what the noise check below uses. opamp_shared's own figures
 would fill the first stage's budget thirty times over, so they are no stand-in for it.
 
@@ -221,9 +225,9 @@ larger of the matching unit and kT/C's smallest Ci over that count. A capacitor 
 
 | stage | unit | Ci : Cs : Cdac | Ci | Cs | Cdac | ratio errors (Cs, Cdac) |
 |---|---|---|---|---|---|---|
-| 1 | 3711 fF | 16 : 1 : 1 | 59.38 pF | 3.711 pF | 3.711 pF | +0.32 %, +0.32 % |
-| 2 | 51.33 fF | 66 : 11 : 6 | 3.388 pF | 0.565 pF | 0.308 pF | -1.08 %, +1.28 % |
-| 3 | 13.06 fF | 26 : 7 : 3 | 0.340 pF | 91.4 fF | 39.2 fF | -0.78 %, -0.46 % |
+| 1 | 4164 fF | 16 : 1 : 1 | 66.63 pF | 4.164 pF | 4.164 pF | +0.32 %, +0.32 % |
+| 2 | 57.59 fF | 66 : 11 : 6 | 3.801 pF | 0.633 pF | 0.346 pF | -1.08 %, +1.28 % |
+| 3 | 14.65 fF | 26 : 7 : 3 | 0.381 pF | 102.6 fF | 44.0 fF | -0.78 %, -0.46 % |
 | 4 | 9.245 fF | 50 : 15 : 4 | 0.462 pF | 138.7 fF | 37.0 fF | -1.48 %, +1.78 % |
 
 Stages 1 and 2 are sized by kT/C, stage 3 by kT/C just above the matching unit, and stage 4
@@ -275,52 +279,81 @@ Cin and Cout.
 - beta_k = Ci / (Ci + Cs + Cdac + Cres + Cin)
 - CL_k = Cnext + Cout + (1 - beta_k) Ci, with Cnext the next stage's Cs (the quantizer's
   hold capacitor in i4, Cs2 for the first op-amp)
-- GBW_k = alpha / (2 pi beta_k T), alpha = ln(2^12) = 8.318, T the switch window
-- SR_k = 2 pi GBW_k beta_k dVo_k for the step, the same with the move, and 2 pi GBW_k times
-  the input kick
+- eq. (3): GBW_k = alpha / (2 pi beta_k T), alpha = ln(2^12) = 8.318, T the switch window
 - A0 >= 10 OSR = 1280 (62.14 dB) for both op-amps
 
-| amplifier | T | beta | CL | beta CL | CL / beta | dVo | move | kick | GBW | SR step | SR move | SR kick |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first | 95.66 ns | 0.888 | 7.34 pF | | | 0.117 V | | | 15.58 MHz | 10.19 V/us | | |
-| shared, i2 | 63.10 ns | 0.783 | 954 fF | 748 fF | 1218 fF | 0.194 V | 0.329 V | 0.607 V | 26.78 MHz | 25.54 V/us | 43.33 V/us | 102.2 V/us |
-| shared, i3 | 63.10 ns | 0.636 | 392 fF | 249 fF | 616 fF | 0.221 V | 0.237 V | 0.225 V | 33.01 MHz | 29.14 V/us | 31.21 V/us | 46.70 V/us |
-| shared, i4 | 63.10 ns | 0.658 | 337 fF | 222 fF | 512 fF | 0.212 V | 0.186 V | 0.167 V | 31.86 MHz | 27.88 V/us | 24.54 V/us | 33.50 V/us |
+Eq. (3) counts 12 bits of settling from a start one step away and leaves no time for
+slewing, corners or extraction (design review, finding 25). The settle bench starts each
+state from the previous slot's output, so the distance to settle is e0, the largest
+distance from an exported start state (below) to the slot's final value, into a band of
+2^-12 of the slot's largest step. The sizer therefore sizes to
 
-The worst slot of each requirement is picked by `boma.loop.budget.pick_worst`: GBW at the
-least beta (i3, 33.0 MHz), slew at the largest kick (i2, 102.2 V/us), phase margin at the
-largest beta x CL (i2) and settling at the heaviest set, the largest CL / beta, which is the
-time constant of a fixed transconductance (i2). The shared op-amp's GBW floor is therefore
-33.0 MHz and its slew floor 102.2 V/us.
+- GBW_k = ln(e0/band) / (2 pi beta_k T_lin), with T_lin = 0.8 T - t_slew
+- SR_k = 2 pi GBW_k beta_k dVo_k (eq. (4)), with dVo_k the larger of the step and the move
+- t_slew = (kick / beta_k - dVo_k) / SR_k where the kick exceeds beta_k dVo_k, else 0
+
+A fifth of the window (12.6 ns) is kept back for the passive corners, a second pole that
+the picked slot does not set, and extraction, which cost the first cut 33 to 40 ns on the
+plan's sets. At the slew floor of eq. (4) the input pair is linear up to beta dVo, so a
+kick past that slews the output, and both times scale with the closed loop's time constant,
+which makes GBW_k a closed form. The kick stays in the table as the first stage's
+linear-range figure and sets no slew floor. Taken as a floor, 2 pi GBW times the kick
+asked 102.2 V/us of i2 on the previous plan, which no input pair meets at 1.2 V (finding
+24).
+
+| amplifier | T | beta | CL | beta CL | dVo | move | e0 | ln(e0/band) | t_slew | eq. (3) GBW | GBW | SR | kick |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first | 95.66 ns | 0.888 | 8.22 pF | | 0.117 V | | | | | 15.58 MHz | | 10.19 V/us | |
+| shared, i2 | 63.10 ns | 0.785 | 1050 fF | 824 fF | 0.194 V | 0.329 V | 0.329 V | 8.85 | 6.86 ns | 26.74 MHz | 41.13 MHz | 66.65 V/us | 0.617 V |
+| shared, i3 | 63.10 ns | 0.644 | 404 fF | 260 fF | 0.221 V | 0.237 V | 0.237 V | 8.39 | 3.09 ns | 32.58 MHz | 43.74 MHz | 41.91 V/us | 0.236 V |
+| shared, i4 | 63.10 ns | 0.658 | 337 fF | 222 fF | 0.212 V | 0.186 V | 0.186 V | 8.19 | 1.21 ns | 31.86 MHz | 40.18 MHz | 35.16 V/us | 0.167 V |
+
+The first op-amp's row keeps eq. (3) and the slew of its step until it has start states of
+its own. The worst slot of each requirement is picked by `boma.loop.budget.pick_worst`: the
+eq. (3) floor at the least beta (i3, 32.58 MHz), the sizer's GBW at its largest figure (i3,
+43.74 MHz), slew at the largest eq. (4) figure (i2, 66.65 V/us), phase margin at the
+largest beta x CL (i2) and settling at the largest demand ln(e0/band) / beta (i3, 13.03).
+The shared op-amp is therefore sized to 43.74 MHz and 66.65 V/us, 1.34 times the eq. (3)
+floor, and its input pair must stay linear to 0.617 V in i2 or slew for 6.9 ns there.
 
 The input kick is the op-amp's differential input just after the switches close, by charge
 conservation on the summing node and the output node with the op-amp delivering no charge
 yet: the output and Cout at the previous slot's output, Ci at the held state, Cs and Cdac
 with their sampled charges, and the next stage's capacitor empty (in i4 the quantizer's
-hold capacitor at its last sample of x4). In i2 the large Ci (3.39 pF) against 0.22 pF on the
-output node lets the output jump with the input, so the kick is 4.0 times beta dVo. The
-compensation capacitor is left out of the output node, which overstates the kick, so the
-slew figure is a bound for the sizer to weigh against the slew that the move alone needs.
+hold capacitor at its last sample of x4). In i2 the large Ci (3.80 pF) against 0.23 pF on the
+output node lets the output jump with the input, so the kick is 2.4 times beta dVo. The
+compensation capacitor is left out of the output node, which overstates the kick and the
+jump of the output, so e0 is taken from the previous slot's output and never from the
+kicked one.
 
 ### Start states of the settle bench
 
-For every slot the plan scans all 390 records at -5 dBFS on the drawn loop, keeps each
-record's largest kick, and exports the three largest, leaving out a state that is the
-mirror image of one already kept (`make capsets` writes them to
-benches/opamp_shared/capsets.inc). The band of every state is 2^-12 of the slot's largest
-step.
+For every slot the plan scans all 390 records at -5 dBFS on the drawn loop and keeps, per
+record, the sample of largest kick and the sample of largest e0. It exports three states
+per slot (`make capsets` writes them to benches/opamp_shared/capsets.inc): the worst by
+settling demand ln(e0/band) / beta, then the worst by kick and on down the kick ranking. A
+state that lies within 5 % of an earlier one both in kick and in e0 is the same start and
+is skipped, which also drops the mirror image of a kept state (design review, findings 26
+and 31). Read literally, as differing by more than 5 % in both figures, the rule found no
+third state in any slot, because every record's worst kick lies within 5 % of the largest
+(`make plan` stopped with "only 2 start states"). The band of every state is 2^-12 of the
+slot's largest step.
 
-| slot | record, sample | kick | previous output | held | Cs input | DAC | final |
-|---|---|---|---|---|---|---|---|
-| i2 | bin 171 from +1, 878 | -0.607 V | 0.201 V | 0.307 V | 0.506 V | +1.2 V | 0.500 V |
-| i2 | bin 23 from -1, 46,383 | -0.607 V | 0.178 V | 0.298 V | 0.504 V | +1.2 V | 0.491 V |
-| i2 | bin 17 from +1, 29,866 | +0.606 V | -0.171 V | -0.299 V | -0.501 V | -1.2 V | -0.491 V |
-| i3 | bin 17 from +1, 29,847 | +0.225 V | -0.302 V | -0.165 V | -0.302 V | -1.2 V | -0.385 V |
-| i3 | bin 21 from +1, 3,940 | -0.224 V | 0.298 V | 0.162 V | 0.298 V | +1.2 V | 0.381 V |
-| i3 | bin 203 from -1, 63,522 | +0.223 V | -0.294 V | -0.162 V | -0.294 V | -1.2 V | -0.379 V |
-| i4 | bin 17 from +1, 29,847 | +0.167 V | -0.385 V | 0.002 V | -0.385 V | -1.2 V | -0.209 V |
-| i4 | bin 21 from +1, 3,940 | -0.167 V | 0.381 V | 0.000 V | 0.381 V | +1.2 V | 0.210 V |
-| i4 | bin 203 from -1, 63,522 | +0.167 V | -0.379 V | 0.000 V | -0.379 V | -1.2 V | -0.210 V |
+| state | ranked by | record, sample | kick | e0 | previous output | held | Cs input | DAC | final |
+|---|---|---|---|---|---|---|---|---|---|
+| i2_1 | demand | bin 17 from +1, 29,865 | -0.074 V | 0.329 V | 0.030 V | -0.344 V | -0.383 V | +1.2 V | -0.299 V |
+| i2_2 | kick | bin 171 from +1, 878 | -0.617 V | 0.299 V | 0.201 V | 0.307 V | 0.506 V | +1.2 V | 0.500 V |
+| i2_3 | kick | bin 17 from +1, 29,866 | +0.615 V | 0.320 V | -0.171 V | -0.299 V | -0.501 V | -1.2 V | -0.491 V |
+| i3_1 | demand | bin 17 from +1, 29,860 | -0.079 V | 0.237 V | -0.277 V | -0.104 V | -0.277 V | +1.2 V | -0.040 V |
+| i3_2 | kick | bin 17 from +1, 29,847 | +0.236 V | 0.083 V | -0.302 V | -0.165 V | -0.302 V | -1.2 V | -0.385 V |
+| i3_3 | kick | bin 49 from +1, 52,525 | -0.234 V | 0.089 V | 0.290 V | 0.162 V | 0.290 V | +1.2 V | 0.378 V |
+| i4_1 | demand | bin 75 from -1, 22,076 | -0.147 V | 0.186 V | 0.324 V | -0.055 V | 0.324 V | +1.2 V | 0.138 V |
+| i4_2 | kick | bin 17 from +1, 29,847 | +0.167 V | 0.176 V | -0.385 V | 0.002 V | -0.385 V | -1.2 V | -0.209 V |
+| i4_3 | kick | bin 123 from +1, 31,590 | -0.167 V | 0.167 V | 0.375 V | 0.000 V | 0.375 V | +1.2 V | 0.208 V |
+
+The demand ranking adds i2_1, i3_1 and i4_1. The previous plan exported only the worst
+kicks, whose i3 states moved 0.083 to 0.086 V against the slot's largest move of 0.237 V,
+and whose three i2 states had kicks within 0.2 % of each other.
 
 In i3 and i4 the previous output and the sampled input are the same voltage, because the
 next stage samples the previous stage's result in that stage's own slot.
@@ -359,28 +392,28 @@ follows GBW x load and the total 1 + (L-1)/2, shown beside it.
 
 For L = 4 our timing needs 0.824 of the conventional current by eq. (8) on the switch
 windows (0.8125 ideal, 0.629 at one gm/ID). With the plan's own betas and loads the first
-op-amp's 7.34 pF dominates, and `boma-sizer loop` prints a ratio of 1.018 by eq. (8) and
-0.953 at one gm/ID: the shared op-amp is cheap beside a first stage sized for kT/C, and
+op-amp's 8.22 pF dominates, and `boma-sizer loop` prints a ratio of 1.019 by eq. (8) and
+0.962 at one gm/ID: the shared op-amp is cheap beside a first stage sized for kT/C, and
 the conventional modulator's later op-amps would be as cheap.
 
 ## Noise check
 
 `make noisecheck` (`python -m boma.loop.noise --plan plans/audio4.json`) puts the first
-integrator's noise into a static case: Cs1 (3.711 pF) charged through a 1 kOhm switch, with
-the first op-amp's white-floor limit (6.02e-17 V^2/Hz) in series. An ngspice .noise run gives
-each source's density and the integral over 42.9 kHz to 4.29 GHz (1/1000 to 100 times the
+integrator's noise into a static case: Cs1 (4.164 pF) charged through a 1 kOhm switch, with
+the first op-amp's white-floor limit (5.38e-17 V^2/Hz) in series. An ngspice .noise run gives
+each source's density and the integral over 38.2 kHz to 3.82 GHz (1/1000 to 100 times the
 RC corner). The transient replaces each source by a trnoise source of amplitude
-NA = sqrt(S / 2 NT), with NT = RC/20, and reads the capacitor's variance over 29.7 us (8000
+NA = sqrt(S / 2 NT), with NT = RC/20, and reads the capacitor's variance over 33.3 us (8000
 independent samples, after 50 time constants).
 
 | figure | value |
 |---|---|
-| .noise integral | 5.3518e-9 V^2 (5.3523e-9 by hand) |
-| transient variance | 5.2225e-9 V^2 |
-| ratio | 0.976, expected 0.984 (trnoise's sinc^4 roll-off and the band), sigma 0.016 |
+| .noise integral | 4.3852e-9 V^2 (4.3856e-9 by hand) |
+| transient variance | 4.2434e-9 V^2 |
+| ratio | 0.968, expected 0.984 (trnoise's sinc^4 roll-off and the band), sigma 0.016 |
 | limit | 10 % in power, 5.3 sigma from the expected ratio |
 
-Doubling the switch source's amplitude gives a ratio of 1.69 and doubling the op-amp's 3.22
+Doubling the switch source's amplitude gives a ratio of 1.81 and doubling the op-amp's 3.16
 (`make noisecheck` with `--double switch` and `--double opamp`), and both fail, as
 tests/test_noise.py requires. ngspice 45 fills trnoise's random pool from
 its process id at start-up, and neither `set rndseed`, `setseed` nor `.option seed` fixes it,
@@ -484,6 +517,6 @@ The plan's sweep of 20 amplitudes x 2^16 samples and its scaling on the record s
 | record set at the scaling amplitude, with the sample of every largest step and move | 3.19 s |
 
 Both sweeps give the same bits. The budget is 10 s for the sweep. `boma-sizer loop` takes
-about 11 s for the reference modulator's loop alone, and 41 s with `--ports`, whose six
-candidate scalings, the drawn loop's survey, its kick scan and its SQNR sweep add about 30 s
-(`make plan`, 2026-12-24).
+about 11 s for the reference modulator's loop alone, and 32 s with `--ports`, whose six
+candidate scalings, the drawn loop's survey, its scan of kicks and start distances and its
+SQNR sweep add about 20 s (`make plan`, 2026-12-24, with other runs on the machine).

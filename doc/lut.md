@@ -104,7 +104,8 @@ linearly in 1/nf, the way the shift grows with 1/w, and a count above 64 is refu
 The shift alone leaves a few per cent at narrow fingers, because the models' mobility follows
 the threshold. The same sweep therefore gives the current of one finger of each count
 against a single finger at the shifted gate voltage, over VGS, and the lookup scales the
-currents (ID, gm, gds, gmb) by it. gm/ID and gm/gds do not move with it, ID/W and fT do.
+currents (ID, gm, gds, gmb) and the thermal noise density sth by it. gm/ID and gm/gds do not
+move with it, ID/W and fT do.
 
 Fingers share their source and drain strips: a device of nf fingers has (nf + 1) // 2 drain
 strips and (nf + 2) // 2 source strips, as kit.fet and the layout draw them. The junction
@@ -116,8 +117,9 @@ VSB for the source. The lookup scales the grid's one-finger junctions by that ra
 single finger reads exactly what the grid holds, with the small shift of the junction voltage
 by the current through the source and drain resistances. Figures of the whole device (id,
 gm, gds, gmb, the capacitances, cdd = cdd_intrinsic + cjd, cjd, cjs and the noise densities)
-are nf times one finger; the noise densities are those of one finger at the shifted VGS,
-which no check covers for several fingers.
+are nf times one finger. The flicker density sfl is nf times one finger at the shifted VGS,
+without the factor, and misses by several per cent for narrow fingers at ff and ss (Checks,
+Noise).
 
 `python doc/figures/lut_fingers.py` compares three readings with a direct .op of the drawn
 device: one finger at the same VGS, as the earlier tables read it, the shift alone, and the
@@ -189,7 +191,10 @@ prints them, with ID, Vth and the drain and source capacitances. Every lookup na
 finger count. L must be one of the table's lengths. A query outside the grid in VDS, VSB or
 VGS (after the shift), a gm/ID above the device's peak at that bias or below its value at
 VGS = vdd, a finger width that is not in the table and a count above the threshold table are
-errors, never extrapolations.
+errors, never extrapolations. A NaN or infinite VGS, gm/ID, VDS, VSB or L is refused
+with a message that names it (`--gm-id nan is not a finite number`). `boma-sizer lut` refuses a
+NaN or infinite temperature, length or supply, and the grid refuses such a finger width or
+VSB, before any ngspice run starts.
 
 Ratios are formed on the grid and then interpolated, as the starter kit does. The default
 interpolation is a cubic through the four nearest grid points of the logarithm of a positive
@@ -216,7 +221,8 @@ array, and a table with a negative drain current are refused with a message (exi
 **Direct operating points.** `python -m boma.gmid.check --tables build/lut` compares the
 tables with a direct ngspice .op of the drawn device. Its limit is 2 % on gm/ID, ID/W, gm/gds,
 fT and the drain capacitance (cdd + capbd of the device). `make lutcheck` runs it over the 18
-tables (run of 2026-12-24; every figure below is from that run).
+tables (run of 2026-12-24; every figure below is from that run, but for the noise figures,
+whose run is named with them).
 
 Six fixed points at tt, 27 C, on the table's lengths and off the grid in VGS, VDS, VSB and
 finger count, two of them at W = 20 um with nf = 10:
@@ -273,12 +279,41 @@ review's length is refused:
 | nfet ss 27 C, 8 x 4 um, VGS 0.578 V, VDS 0.910 V, VSB 0.343 V (0.368, 0.35 um) | ID/W -4.43 %, fT -3.91 % | ID/W +0.01 %, fT +0.03 % |
 | pfet tt 27 C, 6 x 2 um, VGS 0.540 V, VDS 0.094 V, VSB 0.161 V (3.508, 4.0 um) | fT -2.78 % | fT +0.20 % |
 
-**Noise.** The same command compares the noise densities at L = 1 um, 2 um fingers, VGS =
-VDS = 0.6 V and VSB = 0.2 V with a second noise simulation, in which a current-controlled
-source copies the drain current into a noiseless load. At 1 Hz the table's sth + sfl match
-the total within 0.001 %, and at 100 MHz, where flicker noise is a thousandth of the rest, sth
-matches within 0.013 % (nfet) and 0.17 % (pfet). The remainder is the small noise of the
-source, drain and body resistances, which the table leaves out.
+**Noise.** The same command compares the noise densities of the table with a second noise
+simulation of the drawn device, in which a current-controlled source copies the drain current
+into a noiseless load. At 1 Hz the table's sth + sfl are set against the total, and at 100
+MHz sth alone. There is one finger of each device at tt, 27 C (L = 1 um, 2 um fingers, VGS =
+VDS = 0.6 V, VSB = 0.2 V) and 10 and 37 fingers of 0.7 um of the pfet at ff, -40 C (L = 0.5
+um, VGS 0.53 V, VDS 0.6 V, VSB 0.2 V), where the current factor is largest. The points are
+held in tests/cases/lut_check_points.toml. Run on the tables of `make lutci` with
+`BOMA_JOBS=3 python -m boma.gmid.check --tables build/lut --folder build/runs/lut_check_noise
+--corners tt --temps 27 --points 3` (2026-12-24), table against direct:
+
+| point | 1 Hz | 100 MHz | 100 MHz, sth without the factor |
+|---|---|---|---|
+| nfet tt 27 C, 1 x 2 um | -0.000 % | -0.013 % | -0.013 % |
+| pfet tt 27 C, 1 x 2 um | -0.000 % | -0.168 % | -0.168 % |
+| pfet ff -40 C, 10 x 0.7 um | -6.298 % (miss) | -0.693 % | -3.283 % |
+| pfet ff -40 C, 37 x 0.7 um | -6.769 % (miss) | -0.708 % | -3.497 % |
+
+The last column is the same command with sth left out of `table.CURRENTS`, as the lookup read it
+before. At one finger the remainder at 100 MHz is the small noise of the source, drain and body
+resistances, which the table leaves out. At the ff points it is mostly the flicker part,
+which made up 0.7 % of the total there in the trial below.
+
+The 1 Hz figure is almost all flicker noise, and for many narrow fingers the table misses it,
+so the command fails at these two points. In BSIM4's flicker model (fnoimod = 1 in the kit) the
+density grows with the drain current times the effective mobility, and the mobility of several
+fingers presumably moves more than their current, which velocity saturation limits. ngspice
+does not print the mobility, so this was not measured. In a trial of 2026-12-24 (its script was
+not kept) the device's own channel (`id`) and flicker (`1overf`) contributions of direct noise
+runs were set against the table at 20 points at ff and ss, -40 C, ss, 27 C and tt, 27 C, with 8
+to 64 fingers of 0.7 to 4 um. sth with the current factor agreed within 1.5 % at every point.
+sfl grew as the factor to a power of 2.0 to 2.8 that changed with the bias. Unscaled it missed
+by up to -9.6 % (pfet ff -40 C, L 0.35 um, 64 x 0.7 um, VGS 0.45 V, VDS 1.1 V) and +6.4 % (pfet
+ss -40 C, L 0.4 um, 40 x 0.7 um), and even the square of the factor left -2.9 % at the first of
+these, so the table applies no power of it. A flicker ratio from the finger sweep, like the
+current factor, would close the gap.
 
 **Interpolation.** A test computes the default lookup a second way, by numpy's polynomial
 fit of degree three through the same four points along each axis in turn, and the two agree
