@@ -355,13 +355,25 @@ The demand ranking adds i2_1, i3_1 and i4_1. The previous plan exported only the
 kicks, whose i3 states moved 0.083 to 0.086 V against the slot's largest move of 0.237 V,
 and whose three i2 states had kicks within 0.2 % of each other.
 
+The settle bench runs all nine states in one ngspice run, so the demand states cost no
+extra run. On the committed schematic at tt 27 C it took 7.29, 6.53 and 6.09 s in three
+trials on the previous plan's sets and states, and 6.91, 7.78 and 6.23 s on these (timing
+run of 2026-12-24 on a machine shared with other runs, whose script was not kept). The
+slots settled in 88.48, 46.51 and 52.24 ns (i2, i3, i4) before and in 102.81, 50.22 and
+52.24 ns after. The demand state is not the slowest of its slot there: i2_1 takes 102.8 ns
+against 93.3 and 88.0 ns for i2_2 and i2_3, but i3_1 takes 45.35 ns against the slot's
+50.22 ns and i4_1 49.70 ns against 52.24 ns. The kick states of i3 and i4 start past the
+input pair's linear range, so slewing may cost the first cut more there than the larger e0
+does; no run separated the two.
+
 In i3 and i4 the previous output and the sampled input are the same voltage, because the
 next stage samples the previous stage's result in that stage's own slot.
 
 On these sets the first cut of opamp_shared, compensated for the provisional sets of beta
-0.47, misses pm_i2 and settle_i2 on the schematic, and after extraction the phase margin
-of every slot and all three settling rows (Shared op-amp, first cut: "On the plan's
-capacitor sets"). The rows stand in signoff/pending with their figures.
+0.47, misses pm_i2 (26.22 deg) and settle_i2 (118.1 ns) on the schematic, and after
+extraction the phase margin of every slot (pm_i2 10.14 deg), while the settle bench gives
+no value at 6 of the 9 points (Shared op-amp, first cut: "On the plan of -5 dBFS", runs of
+2026-12-24). The rows stand in signoff/pending with their figures.
 
 ## Current model
 

@@ -286,6 +286,46 @@ shrunk second-stage pair) can catch nothing, and signoff lists both. The compens
 the plan's betas, and the settling on its triples, are the second cut's and the sizer's
 work; the first cut is left as drawn.
 
+### On the plan of -5 dBFS
+
+The plan now takes its noise budget at the amplitude at which it scales the swings, -5
+dBFS, and exports per slot the worst start state by settling demand ahead of the two worst
+by kick (Loop plan of the audio modulator, "Capacitors and noise" and "Start states of the
+settle bench"). Every kT/C-sized capacitor grew 12 %, so i2's and i3's sets changed and
+i4's did not:
+
+| slot | Cs, Cdac, Ci, next | beta | CL | beta x CL |
+|---|---|---|---|---|
+| plan of -5 dBFS, i2 | 633, 346, 3801, 103 fF | 0.785 | 1050 fF | 824 fF |
+| plan of -5 dBFS, i3 | 103, 44, 381, 139 fF | 0.644 | 404 fF | 260 fF |
+| plan of -5 dBFS, i4 | 139, 37, 462, 50 fF | 0.658 | 337 fF | 222 fF |
+
+The same schematic and layout, worst over the nine points (schematic: `make prelayout`, 30
+s; extracted: `signoff run signoff/opamp_shared.toml` with parasitics = "c"; both runs of
+2026-12-24 on the committed capsets.inc):
+
+| row | previous plan, schematic | plan of -5 dBFS, schematic | previous plan, extracted | plan of -5 dBFS, extracted |
+|---|---|---|---|---|
+| settle_i2 | 98.84 ns (ff 27 C) | 118.1 ns (ff 27 C), 9 of 9 out | 190.9 ns (tt 27 C) | no value at 6 of 9 points; 163.6 to 194.4 ns at the other three |
+| settle_i3 | 49.83 ns (ss 85 C) | 50.89 ns (ss 85 C), 0 of 9 out | 83.1 ns (tt 27 C) | no value at 6 of 9 points; 72.9 to 84.5 ns at the other three |
+| settle_i4 | 53.56 ns (ss 85 C) | 53.58 ns (ss 85 C), 0 of 9 out | 93.1 ns (tt 27 C) | no value at 6 of 9 points; 76.4 to 93.0 ns at the other three |
+| pm_i2 | 28.31 deg (ff -40 C) | 26.22 deg (ff -40 C), 9 of 9 out | 10.82 deg (ff -40 C) | 10.14 deg (ff -40 C), 9 of 9 out |
+| pm_i3 | 63.84 deg (ff 85 C) | 63.00 deg (ff 85 C), 0 of 9 out | 52.97 deg (ff 27 C) | 51.24 deg (ff 27 C), 3 of 9 out |
+| pm_i4 | 64.29 deg (ff 85 C) | 64.29 deg (ff 85 C), 0 of 9 out | 51.98 deg (ff 27 C) | 51.98 deg (ff 27 C), 3 of 9 out |
+
+The other rows of signoff did not leave their limits; the common-mode rows over mismatch
+read 10.94, 10.72 and 10.44 mV as before. With the demand state first, integrator 3's
+second and third states are now the two worst by kick, which start from -0.302 and +0.290
+V and reach them through a copy of i2's network, where the extracted op-amp rings. At tt -40
+and 85 C, ff -40 and 27 C and ss 27 and 85 C one of them does not come within 10 mV of its
+start, and the settle bench then gives no value for any slot at that point (the previous
+plan failed so at the three ff points only). The values in the last column are those that
+the run printed at ff 85 C, ss -40 C and tt 27 C, which signoff reads. On the schematic
+every state starts, and the demand state is not the slowest of its slot: at tt 27 C i3_1
+settles in 45.35 ns against 50.22 ns for the slot, and i4_1 in 49.70 against 52.24 ns (Loop
+plan of the audio modulator, "Start states of the settle bench", timing run of
+2026-12-24).
+
 ## What is not met, and why
 
 **Settling (settle_i2, settle_i3, settle_i4).** The budget is tight by construction: the
