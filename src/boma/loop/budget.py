@@ -43,6 +43,11 @@ def band_of(step):
     return _number("step", step) / 2 ** BITS
 
 
+def settling_demand(e0, band, beta):
+    """Settling demand of a start state, ln(e0/band) / beta; nothing to settle inside the band."""
+    return math.log(e0 / band) / beta if e0 > band else 0.0
+
+
 def settling(beta, window, e0, band, dvo, kick=0.0, allowance=ALLOWANCE):
     """The sizer's GBW figure of a slot, ln(e0/band) / (2 pi beta T_lin), with its slew floor and time budget.
 
@@ -64,7 +69,7 @@ def settling(beta, window, e0, band, dvo, kick=0.0, allowance=ALLOWANCE):
     gbw = 1 / (2 * math.pi * beta * tau)
     return {"ln_e0_band": logarithm, "allowance_s": window * allowance, "t_slew_s": tau * beyond,
             "t_lin_s": tau * logarithm, "gbw_hz": gbw, "slew_v_per_s": slew_v_per_s(gbw, beta, dvo),
-            "demand": logarithm / beta, "kick_over_linear": abs(kick) / (beta * dvo)}
+            "demand": settling_demand(e0, band, beta), "kick_over_linear": abs(kick) / (beta * dvo)}
 
 
 def beta_of(ci, cs, cdac, cres, cin):
@@ -238,7 +243,7 @@ def starts(loop, records, amplitude_dbfs, points, weights, polarity, vref, bands
                 rows.append({"record": records[index].name, "sample": int(at[slot][rank][index]),
                              "kick_v": float(weights[slot][0] @ vector),
                              "output_after_close_v": float(weights[slot][1] @ vector),
-                             "e0_v": e0, "demand": math.log(e0 / band) / beta if e0 > band else 0.0,
+                             "e0_v": e0, "demand": settling_demand(e0, band, beta),
                              "step_v": row["final"] - row["xheld"], "move_v": row["final"] - row["xprev"], **row})
             ranked[rank] = rows
         found[slot] = {"largest_kick_v": float(best[slot]["kick"].max()), "largest_e0_v": float(best[slot]["e0"].max()),
