@@ -15,7 +15,7 @@ SIZES := cells/opamp_shared.sizes.toml
 SLICE := $(addprefix build/lut/,nfet_01v8_lvt_tt_27C.npz pfet_01v8_lvt_tt_27C.npz pfet_01v8_lvt_ff_-40C.npz \
 	nfet_01v8_lvt_ss_27C.npz)
 
-.PHONY: install cells schematic layout lut lutci lutcheck lutplots lutbench ports plan capsets noisecheck loopdeck secondsim plots prelayout signoff pending test demo ci
+.PHONY: install opamp gbwcheck cells schematic layout lut lutci lutcheck lutplots lutbench ports plan capsets noisecheck loopdeck secondsim plots prelayout signoff pending test demo ci
 
 install:
 	rm -f $(STAMP)
@@ -25,6 +25,17 @@ $(STAMP): pyproject.toml
 	$(BASE_PYTHON) -m venv .venv
 	$(VENV) -m pip install -e '.[test]'
 	touch $@
+
+# SIZING
+# The sizer reads the tables at all nine points (make lut), repeats size, ports and plan until beta and CL settle,
+# and writes the sizes file, its predictions, the ports file and the converged plan; capsets and the schematic follow.
+opamp: $(SETUP)
+	$(PYTHON) -m boma.cli opamp --role shared --plan plans/audio4.json -o $(SIZES)
+	$(MAKE) capsets schematic
+
+# the sizer's GBW and slew rate at tt 27 C against ngspice on the committed schematic
+gbwcheck: $(SETUP) | $(SLICE)
+	$(PYTHON) -m boma.opamp.gbwcheck
 
 # SCHEMATIC AND LAYOUT
 # signoff works on the schematic built here, and its rebuilt check holds the committed one equal to it.
@@ -105,8 +116,17 @@ test: $(SETUP) | $(SLICE)
 
 # JOBS
 demo: $(SETUP)
+	@echo "demo 1/6: gm/ID tables at tt, ss, ff and -40, 27, 85 C"
+	$(MAKE) lut
+	@echo "demo 2/6: loop plan with the committed op-amp's ports"
+	$(MAKE) plan
+	@echo "demo 3/6: sizing the shared op-amp, with the size, ports and plan iterations"
+	$(MAKE) opamp
+	@echo "demo 4/6: schematic for signoff"
 	$(MAKE) cells
+	@echo "demo 5/6: layout through Magic"
 	$(MAKE) layout
+	@echo "demo 6/6: signoff"
 	$(MAKE) signoff
 
 ci:

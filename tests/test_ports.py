@@ -27,7 +27,7 @@ NOISE_TOLERANCE = 0.30
 # sth/(4kT gm) of 1.5 to 2.1 for nfet_01v8_lvt and 0.5 to 0.9 for pfet_01v8_lvt over L 0.5 to 2 um and
 # gm/ID 8 to 20.
 GAMMA = {"nfet": 1.8, "pfet": 0.8}
-FIRST_STAGE = {"m1a": "nfet", "m2a": "pfet", "m8a": "nfet"}  # input pair, folding source, sink
+FIRST_STAGE = {"m1a": "nfet", "m3a": "pfet"}  # input pair, load under its cascode
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +47,7 @@ def figures(written):
 def held_cell():
     """The cell with its compensation capacitors read through ammeters and the first stage's outputs held."""
     text = cell_text(ROOT / NETLIST)
-    for capacitor, plate, output, cut in (("Xcca", "fn", "outp", "ccp"), ("Xccb", "fp", "outn", "ccn")):
+    for capacitor, plate, output, cut in (("Xcca", "za", "outp", "ccp"), ("Xccb", "zb", "outn", "ccn")):
         assert text.count(f"{capacitor} {plate} {output} ") == 1, f"{capacitor} is not {plate} to {output}"
         text = text.replace(f"{capacitor} {plate} {output} ", f"V{capacitor[1:]} {output} {cut} 0\n{capacitor} {plate} {cut} ")
     assert text.count(".ends opamp_shared") == 1
@@ -82,7 +82,7 @@ def test_output_capacitance_against_the_held_output_node(figures, admittances):
 
 
 def white_noise_by_hand(gm, temp_c):
-    """Differential input-referred thermal noise of the folded-cascode first stage, both sides."""
+    """Differential input-referred thermal noise of the first stage, input pair and loads, both sides."""
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
     gm1 = gm["m1a"]
     return 2 * sum(kt4 * GAMMA[kind] * gm[name] / gm1 ** 2 for name, kind in FIRST_STAGE.items())

@@ -9,7 +9,6 @@ SIZES = "cells/opamp_shared.sizes.toml"
 
 # command: (help, pending row)
 PENDING = {
-    "opamp": ("op-amp sizing from a loop plan", "boma:opamp:shared"),
     "verify": ("predicted against simulated figures over corners and mismatch", "boma:verify"),
 }
 
@@ -67,6 +66,13 @@ def _parser():
     bias = lookup.add_mutually_exclusive_group(required=True)
     bias.add_argument("--vgs", type=float)
     bias.add_argument("--gm-id", type=float)
+
+    opamp = commands.add_parser("opamp", help="size an op-amp from the loop plan and the gm/ID tables")
+    opamp.add_argument("--role", required=True, choices=["shared"])
+    opamp.add_argument("--plan", default="plans/audio4.json")
+    opamp.add_argument("--tables", default="build/lut", help="folder of the gm/ID tables at the nine points")
+    opamp.add_argument("-o", "--output", default=SIZES)
+    opamp.add_argument("--report", default="cells/opamp_shared.sizing.json")
 
     for name, (summary, _) in PENDING.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
@@ -291,6 +297,10 @@ def main(argv=None):
         return _lut(arguments)
     if arguments.command == "lookup":
         return _lookup(arguments)
+    if arguments.command == "opamp":
+        from .opamp import sizing
+        return sizing.main(["--role", arguments.role, "--plan", arguments.plan, "--tables", arguments.tables,
+                            "-o", arguments.output, "--report", arguments.report])
     if arguments.command == "loop":
         arguments.command_line = None if argv is None else "boma-sizer " + " ".join(argv)
         return _loop(arguments)

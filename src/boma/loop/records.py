@@ -88,9 +88,31 @@ def inputs(records, amplitudes_dbfs, points):
     return table, pick, scale
 
 
+SURVEYS = {}  # one process's finished surveys, by loop and inputs; the sizer's plan iterations reuse them
+
+
+def _survey_key(loop, records, amplitudes_dbfs, points, locate):
+    matrices = tuple(np.asarray(matrix, dtype=float).tobytes() for matrix in (loop.X, loop.V, loop.U))
+    inputs_key = tuple(records)
+    return matrices, inputs_key, tuple(np.atleast_1d(np.asarray(amplitudes_dbfs, dtype=float)).tolist()), points, locate
+
+
 def survey(loop, records, amplitudes_dbfs, points, locate=False):
     """Run every record at every amplitude at once and keep per-record figures, not the states; with locate, the
-    sample of every largest step and move is kept too."""
+    sample of every largest step and move is kept too. A survey already run in this process is returned again."""
+    try:
+        key = _survey_key(loop, records, amplitudes_dbfs, points, locate)
+    except (TypeError, ValueError):
+        key = None
+    if key is not None and key in SURVEYS:
+        return SURVEYS[key]
+    found = _survey(loop, records, amplitudes_dbfs, points, locate)
+    if key is not None:
+        SURVEYS[key] = found
+    return found
+
+
+def _survey(loop, records, amplitudes_dbfs, points, locate=False):
     try:
         amplitudes_dbfs = np.atleast_1d(np.asarray(amplitudes_dbfs, dtype=float))
     except (TypeError, ValueError):

@@ -4,8 +4,9 @@ import sys
 from pathlib import Path
 
 from .. import kit, spice
-from . import oppoint, topology
+from . import netlist, oppoint, topology
 
+FIRST_CUT = "tests/cases/opamp_shared_first_cut.sizes.toml"  # the hand-sized design that the sizer replaced
 ALPHA = math.log(2 ** 12)
 SLOT_CLOSED_S = 195.3125e-9 / 3 - 2e-9
 CAPSETS = {"i2": (0.25e-12, 0.25e-12, 0.50e-12, 0.35e-12),
@@ -74,8 +75,8 @@ def predict(cell, values):
 
 
 def table(corners, folder):
-    cell = topology.load("cells/opamp_shared.sizes.toml")
-    text = Path("cells/opamp_shared.spice").read_text()
+    cell = topology.load(FIRST_CUT)
+    text = "\n".join(netlist.lines(cell)) + "\n"
     tasks = [(deck(cell, text, corner), Path(folder) / corner.name, "hand") for corner in corners]
     results = spice.run_many(tasks)
     found = {}

@@ -208,29 +208,56 @@ def conductance(found, node, values, log):
     return total, sources, drains
 
 
+def compensation(found, first):
+    """The MIM capacitors on outp that return to the first-stage output, directly or through a nulling resistor."""
+    nets = {first}
+    for element in found:
+        if element.kind == "res" and first in (element.nets["r0"], element.nets["r1"]):
+            nets |= {element.nets["r0"], element.nets["r1"]}
+    return sorted(element.name for element in found if element.kind == "mim" and element.on("outp")
+                  and (nets - {"outp"}) & set(element.nets.values()))
+
+
 def input_f(found, values, log):
-    gates, fold, _ = signal_path(found)
+    gates, fold, first = signal_path(found)
     parts = node_parts(found, "inp", values, log)
     miller = {}
     for element in gates:
         if fold in ("vdd", "vss"):
             continue
-        total, sources, drains = conductance(found, fold, values, log)
-        gain = -_get(values, f"{element.label}_gm", log) / total
-        # cgd is dQg/dVd, negative in ngspice, and leaves out the overlap
         gate_drain = _get(values, f"{element.label}_cgdo", log) - _get(values, f"{element.label}_cgd", log)
+        followers = [other for other in found if other.kind == "fet" and other.nets["g"] == fold]
+        if fold == first and followers:
+            # the drain is the Miller node itself, which the compensation holds at gm1/gm6 (1 + CL/Cc) of the input
+            # above the dominant pole
+            compensating = compensation(found, first)
+            if not compensating:
+                raise spice.SpiceError(f"{CELL} has no compensation capacitor from outp to {first}")
+            capacitor = next(other for other in found if other.name == compensating[0])
+            cc = _get(values, f"{capacitor.label}_c", log)
+            cin_loop = LOOP_F["ci"] / 2
+            load = LOOP_F["cnext"] + LOOP_F["ci"] * (1 - LOOP_F["ci"] / (LOOP_F["ci"] + LOOP_F["cs"] + LOOP_F["cdac"]
+                                                                       + cin_loop))
+            second = followers[0]
+            gain = -_get(values, f"{element.label}_gm", log) / _get(values, f"{second.label}_gm", log) * (1 + load / cc)
+            basis = (f"-gm of {element.label} over gm of {second.label}, times 1 + CL/Cc with CL of the loop network "
+                     f"and Cc of {capacitor.label}")
+        else:
+            total, sources, drains = conductance(found, fold, values, log)
+            gain = -_get(values, f"{element.label}_gm", log) / total
+            basis = (f"-gm of {element.label} over gm + gmbs + gds of {', '.join(sources) or 'none'} "
+                     f"and gds of {', '.join(drains)}, with the cascode's drain held still")
+        # cgd is dQg/dVd, negative in ngspice, and leaves out the overlap
         parts[f"{element.label} gate-drain, Miller"] = -gain * gate_drain
-        miller[element.label] = {
-            "node": fold, "gain": gain, "gate_drain_f": gate_drain,
-            "basis": f"-gm of {element.label} over gm + gmbs + gds of {', '.join(sources) or 'none'} "
-                     f"and gds of {', '.join(drains)}, with the cascode's drain held still"}
+        miller[element.label] = {"node": fold, "gain": gain, "gate_drain_f": gate_drain, "basis": basis}
     return sum(parts.values()), parts, miller
 
 
 def output_f(found, values, log):
     _, fold, first = signal_path(found)
-    excluded = sorted(element.name for element in found
-                      if element.kind == "mim" and element.on("outp") and {fold, first} & set(element.nets.values()))
+    excluded = sorted(set(compensation(found, first)) | {
+        element.name for element in found
+        if element.kind == "mim" and element.on("outp") and {fold, first} & set(element.nets.values())})
     parts = node_parts(found, "outp", values, log, skip=excluded)
     if not parts:
         raise spice.SpiceError(f"no device of {CELL} is on outp")
