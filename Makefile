@@ -13,9 +13,9 @@ SETUP := $(if $(filter $(VENV),$(PYTHON)),$(STAMP))
 
 SIZES := cells/opamp_shared.sizes.toml
 SLICE := $(addprefix build/lut/,nfet_01v8_lvt_tt_27C.npz pfet_01v8_lvt_tt_27C.npz pfet_01v8_lvt_ff_-40C.npz \
-	nfet_01v8_lvt_ss_27C.npz)
+	nfet_01v8_lvt_ss_27C.npz nfet_01v8_lvt_ss_85C.npz pfet_01v8_lvt_ss_85C.npz)
 
-.PHONY: install opamp gbwcheck cells schematic layout lut lutci lutcheck lutplots lutbench ports plan capsets noisecheck loopdeck secondsim plots prelayout signoff pending test demo ci
+.PHONY: install opamp sizecheck gbwcheck cells schematic layout lut lutci lutcheck lutplots lutbench ports plan capsets noisecheck loopdeck secondsim plots prelayout signoff pending test demo ci
 
 install:
 	rm -f $(STAMP)
@@ -32,6 +32,17 @@ $(STAMP): pyproject.toml
 opamp: $(SETUP)
 	$(PYTHON) -m boma.cli opamp --role shared --plan plans/audio4.json -o $(SIZES)
 	$(MAKE) capsets schematic
+
+# the sizer run again into build/ from the committed plan must give the committed sizes file; needs make lut
+SIZECHECK := build/sizecheck
+sizecheck: $(SETUP)
+	rm -rf $(SIZECHECK) && mkdir -p $(SIZECHECK)
+	cp plans/audio4.json $(SIZECHECK)/audio4.json
+	$(PYTHON) -m boma.cli opamp --role shared --plan $(SIZECHECK)/audio4.json -o $(SIZECHECK)/sizes.toml \
+		--report $(SIZECHECK)/sizing.json --ports $(SIZECHECK)/ports.json --capsets $(SIZECHECK)/capsets.inc \
+		--folder build/runs/sizecheck
+	diff <(tail -n +2 $(SIZES)) <(tail -n +2 $(SIZECHECK)/sizes.toml)
+	@echo "sizecheck: the sizer gives the committed sizes"
 
 # the sizer's GBW and slew rate at tt 27 C against ngspice on the committed schematic
 gbwcheck: $(SETUP) | $(SLICE)
@@ -53,11 +64,13 @@ layout: $(SETUP)
 lut: $(SETUP)
 	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners tt ss ff --temps -40 27 85
 
-# the slice that the tests read: tt 27 C, and the review's corner points (pfet ff -40 C, nfet ss 27 C)
+# the slice that the tests read: tt 27 C, the review's corner points (pfet ff -40 C, nfet ss 27 C) and the sizer's
+# slowest point (ss 85 C); CI builds every table, because the sizer's own run there reads all nine points
 lutci: $(SETUP)
 	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners tt --temps 27
 	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices pfet_01v8_lvt --corners ff --temps -40
 	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt --corners ss --temps 27
+	$(PYTHON) -m boma.cli lut --vdd 1.2 --devices nfet_01v8_lvt pfet_01v8_lvt --corners ss --temps 85
 
 # the slice, built only when a table of it is missing
 $(SLICE) &: | $(SETUP)
@@ -130,8 +143,9 @@ demo: $(SETUP)
 	$(MAKE) signoff
 
 ci:
-	$(MAKE) lutci
+	$(MAKE) lut
 	$(MAKE) test
+	$(MAKE) sizecheck
 	$(MAKE) cells
 	$(MAKE) layout
 	$(MAKE) signoff

@@ -45,8 +45,6 @@ def test_enlarged_pair_misses_the_margin_by_several_degrees(tmp_path):
     assert margin < limit("pm_i2", "min") - 5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: two fingers still give pm_i2 61.7 deg at ff 85 C on the schematic "
-                   "against 55 deg; the dc_gain row catches this patch")
 def test_shrunk_pair_misses_the_margin(tmp_path):
     margin = pm_i2(tmp_path, patched_schematic(tmp_path, "small_second_pair.patch"))
     assert margin < limit("pm_i2", "min")

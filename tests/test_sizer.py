@@ -183,8 +183,61 @@ def test_predicted_slew_of_i2_within_15_percent(committed_rows):
     assert committed_rows[("i2", "slew_v_per_s")][-1], committed_rows[("i2", "slew_v_per_s")]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the step's slope in i3 and i4 is 1.43 and 1.57 times the predicted "
+@pytest.mark.xfail(strict=True, reason="listed miss: the step's slope in i3 and i4 is 1.46 and 1.60 times the predicted "
                    "Itail/Cc, because the CMFB drives the tail and raises its current while the outputs slew apart")
 @pytest.mark.parametrize("slot", ["i3", "i4"])
 def test_predicted_slew_of_i3_and_i4_within_15_percent(committed_rows, slot):
     assert committed_rows[(slot, "slew_v_per_s")][-1], committed_rows[(slot, "slew_v_per_s")]
+
+
+# MACRO-MODEL
+
+def macro_values(**changes):
+    values = {f"t_settle_ns_i{k}_{j}": 30.0 + k + j for k in (2, 3, 4) for j in (1, 2, 3)}
+    values |= {f"slew_ns_i{k}_{j}": float(j) for k in (2, 3, 4) for j in (1, 2, 3)}
+    values.update(changes)
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_macro_results_take_the_slowest_state_in_both_orders(order):
+    from boma.opamp import macro
+    values = macro_values(t_settle_ns_i2_1=50.0 if order == 1 else 20.0, t_settle_ns_i2_3=20.0 if order == 1 else 50.0)
+    found = macro.results(values, 63.1e-9)
+    assert found["i2"]["settle_ns"] == 50.0
+    assert found["i3"]["slew_share"] == pytest.approx(3.0 / 63.1)
+
+
+@pytest.mark.parametrize("broken", [{"t_settle_ns_i3_2": None}, {"slew_ns_i4_1": float("nan")}])
+def test_macro_results_refuse_missing_or_garbled_figures(broken):
+    from boma.opamp import macro
+    values = macro_values(**{key: value for key, value in broken.items() if value is not None})
+    for key, value in broken.items():
+        if value is None:
+            del values[key]
+    with pytest.raises(macro.MacroError):
+        macro.results(values, 63.1e-9)
+
+
+def test_macro_model_against_the_settle_bench(tmp_path):
+    """The macro-model's settling at the slowest point against the settle bench on the sized schematic, the second
+    simulation of the same states, within 10 % in every slot."""
+    import json
+
+    from boma import kit
+    from boma.bench import run_bench
+    from boma.loop import load
+    from boma.opamp import macro
+    report = json.loads((ROOT / "cells/opamp_shared.sizing.json").read_text())
+    plan = load(ROOT / "plans/audio4.json")[0]
+    rules = sizer.rules_from_plan(plan)
+    design = gbwcheck.design_of(report)
+    devices = sizer.Devices(ROOT / "build/lut", points=(sizer.SLOWEST,))
+    one = sizer.evaluate_point(devices, sizer.SLOWEST, design, rules, sizer.passive_factors(tmp_path / "passives"))
+    predicted = macro.settle(one, design, tmp_path / "macro", plan["clock"]["switch_closed_ns"] * 1e-9)
+    bench = run_bench(ROOT / "benches/opamp_shared/settle.sp", ROOT / "cells/opamp_shared.spice",
+                      kit.signoff_corner(*sizer.SLOWEST), folder=tmp_path / "bench")
+    for slot in macro.SLOTS:
+        assert predicted[slot]["settle_ns"] == pytest.approx(bench[f"t_settle_ns_{slot}"], rel=0.10), slot
+        assert predicted[slot]["settle_ns"] != pytest.approx(2 * bench[f"t_settle_ns_{slot}"], rel=0.10), slot
+        assert predicted[slot]["slew_share"] <= macro.SLEW_SHARE_MAX

@@ -73,6 +73,9 @@ def _parser():
     opamp.add_argument("--tables", default="build/lut", help="folder of the gm/ID tables at the nine points")
     opamp.add_argument("-o", "--output", default=SIZES)
     opamp.add_argument("--report", default="cells/opamp_shared.sizing.json")
+    opamp.add_argument("--ports", default="plans/opamp_shared_ports.json")
+    opamp.add_argument("--capsets", default="benches/opamp_shared/capsets.inc")
+    opamp.add_argument("--folder", default="build/runs/sizer")
 
     for name, (summary, _) in PENDING.items():
         commands.add_parser(name, help=f"{summary} (not built yet)")
@@ -300,7 +303,8 @@ def main(argv=None):
     if arguments.command == "opamp":
         from .opamp import sizing
         return sizing.main(["--role", arguments.role, "--plan", arguments.plan, "--tables", arguments.tables,
-                            "-o", arguments.output, "--report", arguments.report])
+                            "-o", arguments.output, "--report", arguments.report, "--ports", arguments.ports,
+                            "--capsets", arguments.capsets, "--folder", arguments.folder])
     if arguments.command == "loop":
         arguments.command_line = None if argv is None else "boma-sizer " + " ".join(argv)
         return _loop(arguments)

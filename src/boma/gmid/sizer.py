@@ -54,7 +54,7 @@ SECOND_LENGTHS = (0.35, 0.4, 0.45, 0.5)
 SECOND_GM_ID = (8.0, 10.0, 12.0, 14.0, 16.0)
 FIRST_CURRENTS = tuple(STEP_A * k for k in range(4, 25))
 SECOND_CURRENTS = tuple(STEP_A * k for k in range(8, 61))
-FREQUENCIES = np.logspace(3, 10, 561)
+FREQUENCIES = np.logspace(3, 10, 211)  # 30 a decade; the crossing is interpolated between them
 MIM_STEP_UM = 0.1
 NULLING = (1.5, 2.0, 2.5, 3.0)  # Rz gm6 at tt 27 C: the zero moves into the left half-plane, past the crossover
 RZ_MIN_UM = 1.5  # shorter bodies bring the end contacts' nitride cuts closer than npc.2 allows
@@ -448,10 +448,19 @@ def failed(rows):
 # SEARCH
 
 def fingers_for(devices, kind, l, gm_id, current):
-    grid = devices.tables[(kind, *NOISE_POINT)]
-    vgs = grid.vgs_at(gm_id, l, UNIT_FINGER, 1, 0.3, 0.25 if kind == "nfet" else 0.0)
-    density = grid.look("id", l, UNIT_FINGER, 1, 0.3, 0.25 if kind == "nfet" else 0.0, vgs=vgs)
-    return max(1, round(current / density))
+    """Finger count of a device that carries current at gm_id at tt 27 C, on the strong-inversion side of the
+    gm/ID peak of one finger."""
+    key = ("fingers", kind, l, gm_id, current)
+    if key not in devices.stages:
+        curve = devices._curve(kind, NOISE_POINT, l, UNIT_FINGER, 0.3, 0.25 if kind == "nfet" else 0.0)
+        ratio = curve["gm"] / curve["id"]
+        peak = int(np.argmax(ratio))
+        falling, ids = ratio[peak:][::-1], curve["id"][peak:][::-1]
+        if not falling[0] <= gm_id <= falling[-1]:
+            raise SizingError(f"gm/ID {gm_id:g} is outside {falling[0]:.3g} to {falling[-1]:.3g} for {kind} L {l:g} um")
+        density = float(np.exp(np.interp(gm_id, falling, np.log(ids))))
+        devices.stages[key] = max(1, round(current / density))
+    return devices.stages[key]
 
 
 def cc_for(devices, design, rules, factors):
@@ -536,6 +545,9 @@ def size(tables="build/lut", plan=None, rules=None, factors=None, devices=None, 
     def block(reason):
         blocked[reason] = blocked.get(reason, 0) + 1
 
+    # the fastest point and the heaviest slot first, where the second pole is nearest the crossover
+    heaviest = replace(rules, slots=[max(rules.slots, key=lambda slot: slot.load(0.0))])
+
     for (i1, l1, nf1), (i6, l6, nf6) in candidates(devices):
         total = OVERHEAD_A + 2 * i1 + 2 * i6
         if total > rules.current + 1e-12 or (best and total > level + 1e-12):
@@ -557,8 +569,8 @@ def size(tables="build/lut", plan=None, rules=None, factors=None, devices=None, 
             one = replace(design, rz_um=rz_um)
             tried += 1
             try:
-                quick = {FASTEST: evaluate_point(devices, FASTEST, one, rules, factors)}
-                missed = failed(margins(quick, one, rules))
+                quick = {FASTEST: evaluate_point(devices, FASTEST, one, heaviest, factors)}
+                missed = failed(margins(quick, one, heaviest))
                 if missed:
                     block(missed[0])
                     if any(name.startswith("p2_") for name in missed):

@@ -144,13 +144,17 @@ def slot_states(loop, polarity, vref):
         p = polarity[stage]
         previous = shared[index - 1]
         delay = timing.bit_delay(stage)
+        # the delays are fixed per stage, so they are read once here and not at every sample
+        forward = timing.forward_delay(stage)
+        resonator = timing.resonator_delay(stage) if coefficients.g.get(stage) else None
 
-        def state(new, old, history, k=k, p=p, previous=previous, index=index, delay=delay, stage=stage):
+        def state(new, old, history, k=k, p=p, previous=previous, index=index, delay=delay, stage=stage,
+                  forward=forward, resonator=resonator):
             xprev = polarity[previous] * (old[previous - 1] if index == 0 else new[previous - 1])
-            source = new[k - 1] if timing.forward_delay(stage) == 0 else old[k - 1]
+            source = new[k - 1] if forward == 0 else old[k - 1]
             xres = 0.0 * new[k]
-            if coefficients.g.get(stage):
-                partner = new[k + 1] if timing.resonator_delay(stage) == 0 else old[k + 1]
+            if resonator is not None:
+                partner = new[k + 1] if resonator == 0 else old[k + 1]
                 xres = -p * math.copysign(1, coefficients.g[stage]) * partner
             xnext = p * old[k] if stage == order else 0.0 * new[k]
             return [vref * x for x in (xprev, p * old[k], p * source,

@@ -30,15 +30,32 @@ def largest_move(before, after):
 
 
 def converge(data, tables, folder="build/runs/sizer", log=print, most=MOST, devices=None, factors=None):
-    """Size, read the sized schematic's ports and redo the plan's requirements until no slot's beta or CL moves by
-    more than TOLERANCE. Returns the design, its figures, its rule rows, the last plan and a record per step."""
+    """Size, read the sized schematic's ports and redo the plan's requirements until the design sized on a plan is
+    the one whose ports made that plan, and no slot's beta or CL moved by more than TOLERANCE on the way. Near a
+    grid step two designs can each produce the other's plan; then the least-current one that meets every rule on
+    both plans is kept, so that a second run from the written plan ends where the first did. Returns the design,
+    its figures and rule rows, the plan made from its ports, a record per step and its ports."""
     devices = devices or sizer.Devices(tables)
     factors = factors or sizer.passive_factors(f"{folder}/passives")
-    steps = []
+    steps, history = [], []
     for step in range(1, most + 1):
         start = time.perf_counter()
         rules = sizer.rules_from_plan(data)
         design, found, rows = sizer.size(rules=rules, factors=factors, devices=devices)
+        if history and design == history[-1]["design"] and history[-1]["move"] < TOLERANCE:
+            log(f"iteration {step}: the plan gives back the same design, {design.current * 1e6:.1f} uA")
+            steps.append({"step": step, "current_a": design.current, "same_design": True,
+                          "seconds": time.perf_counter() - start})
+            last = history[-1]
+            return design, found, rows, last["updated"], steps, last["ports"]
+        if len(history) >= 2 and design == history[-2]["design"] and history[-1]["move"] < TOLERANCE:
+            kept = _settle_cycle(history[-2:], devices, factors)
+            log(f"iteration {step}: the two designs of {history[-2]['design'].current * 1e6:.1f} and "
+                f"{history[-1]['design'].current * 1e6:.1f} uA give each other's plan; keeping "
+                f"{kept['design'].current * 1e6:.1f} uA, which meets every rule on both")
+            steps.append({"step": step, "current_a": design.current, "cycle_kept_a": kept["design"].current,
+                          "seconds": time.perf_counter() - start})
+            return kept["design"], kept["found"], kept["rows"], kept["updated"], steps, kept["ports"]
         sizes = Path(folder) / f"step{step}" / "opamp_shared.sizes.toml"
         sizes.parent.mkdir(parents=True, exist_ok=True)
         sizes.write_text(sizing.sizes_text(design, "boma.opamp.iterate"))
@@ -55,7 +72,24 @@ def converge(data, tables, folder="build/runs/sizer", log=print, most=MOST, devi
         log(f"iteration {step}: {design.current * 1e6:.1f} uA, Cin {read.cin * 1e15:.1f} fF, Cout "
             f"{read.cout * 1e15:.1f} fF, white noise {read.noise_white:.3g} V2/Hz, largest move {move:.2%} "
             f"({where[1]} of {where[0]}), {steps[-1]['seconds']:.1f} s")
+        history.append({"design": design, "found": found, "rows": rows, "plan": data, "updated": updated,
+                        "ports": found_ports, "move": move})
         data = updated
-        if move < TOLERANCE:
-            return design, found, rows, data, steps, found_ports
-    raise IterationError(f"beta and CL still move by {move:.1%} ({where[1]} of {where[0]}) after {most} plans")
+    raise IterationError(f"the design still changes after {most} plans (largest move {move:.1%}, {where[1]} of "
+                         f"{where[0]})")
+
+
+def _settle_cycle(pair, devices, factors):
+    """Of two designs that give each other's plan, the least-current one that meets every rule on both plans."""
+    fits = []
+    for entry in pair:
+        ok = True
+        for other in pair:
+            rules = sizer.rules_from_plan(other["plan"])
+            found = sizer.evaluate(devices, entry["design"], rules, factors)
+            ok &= not sizer.failed(sizer.margins(found, entry["design"], rules))
+        if ok:
+            fits.append(entry)
+    if not fits:
+        raise IterationError("two designs give each other's plan and neither meets every rule on both")
+    return min(fits, key=lambda entry: (entry["design"].current, entry["design"].i1))

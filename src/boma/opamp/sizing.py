@@ -139,13 +139,71 @@ def slot_tables(found, rules, design):
     return "\n".join(lines)
 
 
+def lightest_beta_rules(rules, data):
+    """The rules that a picker taking the slot of the lightest feedback factor would size to: that slot's GBW."""
+    slots = data["amplifiers"]["shared"]["slots"]
+    lightest = min(slots, key=lambda name: slots[name]["beta"])
+    return lightest, sizer.replace(rules, gbw_hz=slots[lightest]["gbw_hz"])
+
+
+def settling(design, rules, data, devices, factors, folder, faulty=None):
+    """Macro-model settling and slewing share of every slot at the slowest point, the settle bench on the sized
+    schematic at the same point, and the macro-model settling of the lightest-beta picker's design."""
+    from pathlib import Path
+
+    from .. import kit
+    from ..bench.run import run_bench
+    from . import macro, netlist
+
+    window = data["clock"]["switch_closed_ns"] * 1e-9
+    point = sizer.SLOWEST
+    one = sizer.evaluate_point(devices, point, design, rules, factors)
+    predicted = macro.settle(one, design, Path(folder) / "macro", window)
+    slewing = {slot: row["slew_share"] for slot, row in predicted.items()}
+    if max(slewing.values()) > macro.SLEW_SHARE_MAX:
+        slot = max(slewing, key=slewing.get)
+        raise sizer.SizingError(f"slot {slot} slews for {slewing[slot]:.0%} of the slot in the macro-model, past "
+                                f"{macro.SLEW_SHARE_MAX:.0%}")
+    sizes = Path(folder) / "final" / "opamp_shared.sizes.toml"
+    sizes.parent.mkdir(parents=True, exist_ok=True)
+    sizes.write_text(sizes_text(design, "boma.opamp.sizing"))
+    schematic = netlist.write(sizes, sizes.with_suffix("").with_suffix(".spice"))
+    bench = run_bench(macro.SETTLE, schematic, kit.signoff_corner(*point), folder=Path(folder) / "settle_bench")
+    lightest, faulty_rules = lightest_beta_rules(rules, data)
+    if faulty_rules.gbw_hz == rules.gbw_hz:
+        faulty_design, faulty_settle = design, predicted
+    else:
+        faulty_design = sizer.size(rules=faulty_rules, factors=factors, devices=devices)[0]
+        faulty_one = sizer.evaluate_point(devices, point, faulty_design, faulty_rules, factors)
+        faulty_settle = macro.settle(faulty_one, faulty_design, Path(folder) / "macro_lightest", window)
+    rows = {}
+    for slot in macro.SLOTS:
+        rows[slot] = {"macro_settle_ns": predicted[slot]["settle_ns"], "slew_share": predicted[slot]["slew_share"],
+                      "bench_settle_ns": bench[f"t_settle_ns_{slot}"],
+                      "lightest_beta_settle_ns": faulty_settle[slot]["settle_ns"]}
+    return {"point": f"{point[0]} {point[1]:g} C", "window_ns": window * 1e9, "lightest_beta_slot": lightest,
+            "lightest_beta_gbw_hz": faulty_rules.gbw_hz, "lightest_beta_current_a": faulty_design.current,
+            "slots": rows}
+
+
+def settling_table(report):
+    lines = [f"settling at {report['point']} (slot closed {report['window_ns']:.1f} ns; the lightest feedback factor is "
+             f"{report['lightest_beta_slot']}'s, whose GBW is {report['lightest_beta_gbw_hz'] / 1e6:.2f} MHz)",
+             "| slot | macro-model | share of T slewing | settle bench, sized schematic | lightest-beta design, "
+             "macro-model |", "|---|---|---|---|---|"]
+    for slot, row in report["slots"].items():
+        lines.append(f"| {slot} | {row['macro_settle_ns']:.2f} ns | {row['slew_share']:.1%} | "
+                     f"{row['bench_settle_ns']:.2f} ns | {row['lightest_beta_settle_ns']:.2f} ns |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     import argparse
     import json
     import sys
 
     from ..files import write_atomic
-    from ..loop import LoopError
+    from ..loop import LoopError, capsets
     from ..loop import load as load_plan
     from ..loop import write as write_plan
     from ..spice import SpiceError
@@ -160,14 +218,17 @@ def main(argv=None):
     parser.add_argument("--report", default="cells/opamp_shared.sizing.json")
     parser.add_argument("--ports", default="plans/opamp_shared_ports.json", help="ports file of the sized schematic")
     parser.add_argument("--folder", default="build/runs/sizer")
+    parser.add_argument("--capsets", default="benches/opamp_shared/capsets.inc")
     arguments = parser.parse_args(argv)
     command = f"boma-sizer opamp --role {arguments.role} --plan {arguments.plan} -o {arguments.output}"
     try:
         data = load_plan(arguments.plan)[0]
         if "amplifiers" not in data:
             raise LoopError(f"{arguments.plan} has no amplifier requirements; run the plan with --ports")
-        design, found, rows, converged, steps, found_ports = iterate.converge(data, arguments.tables,
-                                                                              arguments.folder)
+        devices = sizer.Devices(arguments.tables)
+        factors = sizer.passive_factors(f"{arguments.folder}/passives")
+        design, found, rows, converged, steps, found_ports = iterate.converge(
+            data, arguments.tables, arguments.folder, devices=devices, factors=factors)
         rules = sizer.rules_from_plan(data)
     except (sizer.SizingError, iterate.IterationError) as error:
         print(f"opamp: infeasible: {error}", file=sys.stderr)
@@ -175,8 +236,15 @@ def main(argv=None):
     except (OSError, KeyError, ValueError, SpiceError) as error:
         print(f"opamp: {error}", file=sys.stderr)
         return 2
+    try:
+        capsets.write({**converged, "generated_by": data.get("generated_by")}, arguments.capsets, arguments.plan)
+        timing = settling(design, sizer.rules_from_plan(converged), converged, devices, factors, arguments.folder)
+    except (sizer.SizingError, SpiceError, OSError, KeyError) as error:
+        print(f"opamp: {error}", file=sys.stderr)
+        return 2
     write_atomic(arguments.output, sizes_text(design, command))
-    report = {"generated_by": command, "iterations": steps, **predictions(design, found, rules, rows)}
+    report = {"generated_by": command, "iterations": steps, **predictions(design, found, rules, rows),
+              "settling": timing}
     write_atomic(arguments.report, json.dumps(report, indent=1) + "\n")
     # the ports and the plan are what make ports and make plan write from the sized schematic
     found_ports["netlist"] = "cells/opamp_shared.spice"
@@ -186,5 +254,6 @@ def main(argv=None):
     converged["ports"]["source"] = arguments.ports
     write_plan(converged, arguments.plan, data.get("generated_by"))
     print(slot_tables(found, rules, design))
-    print(f"wrote {arguments.output}, {arguments.report}, {arguments.ports} and {arguments.plan}")
+    print(settling_table(timing))
+    print(f"wrote {arguments.output}, {arguments.report}, {arguments.ports}, {arguments.plan} and {arguments.capsets}")
     return 0

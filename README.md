@@ -9,16 +9,21 @@ GBW, slew rate and phase margin.
 
 ## Status
 
-The first cut of the shared op-amp (opamp_shared) is sized from a hand calculation: a
-folded-cascode first stage with an NMOS input pair, a class-A second stage, compensation
-capacitors returned to the fold nodes, and a continuous-time CMFB with a resistive
-divider. Its output common mode follows vcm (0.55 V in every bench); the input common mode
-vcmi (0.9 V) comes from the benches' own reference. The design, its hand calculation and
-every measured figure with the run that made it are in "Shared op-amp, first cut" (doc/),
-and the design review's findings with the test or run covering each are in "Design review"
-(doc/). We have:
+The shared op-amp (opamp_shared) is sized by the tool (`boma-sizer opamp --role shared`,
+`make opamp`, or `boma.gmid.size(...)` from Python): an NMOS input pair with cascoded PMOS
+loads, an NMOS common-source second stage, Miller compensation with a nulling resistor, and
+a continuous-time CMFB with a resistive divider that drives the tail. Its output common mode
+follows vcm (0.55 V in every bench); the input common mode vcmi (0.9 V) comes from the
+benches' own reference. The sizer chooses every device group from the loop plan and the
+gm/ID tables at the nine corner and temperature points, repeats size, ports and plan until
+the plan settles, and prints per slot the worst predicted GBW, second pole, phase margin,
+slew rate, gain, swing and current, and the settling of a two-stage macro-model. "Shared
+op-amp, sized design" (doc/) gives the steps, the reason for the topology and the predicted
+against measured figures with their runs; "Shared op-amp, first cut" (doc/) keeps the
+hand-sized design that this one replaced. We have:
 
-- its sizes in cells/opamp_shared.sizes.toml and the generator that writes the schematic
+- its sizes in cells/opamp_shared.sizes.toml, written by the sizer with its predictions in
+  cells/opamp_shared.sizing.json, and the generator that writes the schematic
   cells/opamp_shared.spice from them (`make schematic`; signoff's rebuilt check holds it
   equal to the one that `make cells` builds),
 - ngspice testbenches for the binding rows in benches/opamp_shared/, each a plain deck
@@ -28,11 +33,13 @@ and the design review's findings with the test or run covering each are in "Desi
 - benches and rows of the project's own for the common-mode loop (its phase margin and
   its recovery after the jump at the start of a slot) and for start-up from a supply ramp,
 - a layout generator that writes Magic Tcl and, through Magic, the GDS (`boma-sizer layout`),
-- the signoff configuration signoff/opamp_shared.toml with its planted faults in tests/faults/.
+- the signoff configuration signoff/opamp_shared.toml with its planted faults in tests/faults/,
+- the sizer's own check of its GBW and slew rate against ngspice at tt 27 C (`make gbwcheck`).
 
-signoff ends this design in SIGNOFF OPEN: DRC, LVS and extraction are clean, and the rows
-not met yet (settling in each slot, the common mode over mismatch) stand in
-signoff/pending with their best figures.
+signoff ends this design in SIGNOFF OPEN: DRC, LVS and extraction are clean, every binding
+row is met after extraction at the nine points, and the rows not met yet (the common mode
+over mismatch, and the two second-stage pair faults, which this design's margin leaves
+uncaught) stand in signoff/pending with their best figures.
 
 The loop plan (`boma-sizer loop`, or `boma.loop.plan(order=4, osr=128, bw=20e3,
 shared_from=2)` from Python) synthesises the NTF with optimised zeros, realises it for the
@@ -70,8 +77,7 @@ capacitance at a point given by VGS or by gm/ID, only inside the grid, and
 points at every corner and temperature and against pygmid's Lookup, which reads our
 starter-kit export. "gm/ID tables" (doc/) describes the format, the checks and the budget.
 
-Sizing from the plan (`opamp`), the
-before-and-after report (`verify`), the views and the quantizer are not built yet. Those
+The before-and-after report (`verify`), the views and the quantizer are not built yet. Those
 commands exist and exit with status 2. signoff/pending lists every
 part that is still open, one row each, and `make pending` prints it.
 
@@ -93,23 +99,27 @@ make demo
 make test
 ```
 
-`make demo` builds opamp_shared from source (schematic and layout) and runs signoff on it.
+`make demo` runs the tool's main job on the reference modulator: the gm/ID tables at all nine
+points, the loop plan, the sizer with its iterations, the schematic, the layout and signoff,
+with a line per step.
 `make test` runs the test suite. Each of the two commands does the whole set-up that it needs
 on its own. When .venv is missing, or older than pyproject.toml, it is created with python3
 (`BASE_PYTHON` picks another) and the package is installed in it with its test extra, which
 takes about a minute and needs PyPI. `make test` then builds the table slice of `make lutci`
-in build/lut/ when a table of it is missing, about 40 s on 4 workers. `make demo` reads no
-table. Every target runs .venv/bin/python unless `PYTHON` names another interpreter, in which
+in build/lut/ when a table of it is missing, about 50 s on 4 workers. Every target runs .venv/bin/python unless `PYTHON` names another interpreter, in which
 case nothing is installed.
 
 | target | what it does |
 |---|---|
 | install | creates .venv and installs the package with its test extra, even when it is there already |
+| opamp | sizes the shared op-amp from the plan and the tables (needs make lut) and rewrites its sizes, predictions, ports file, plan, capsets and schematic |
+| sizecheck | runs the sizer again into build/sizecheck/ and fails unless it gives the committed sizes file |
+| gbwcheck | compares the sizer's GBW and slew rate with ngspice .ac and .tran at tt 27 C |
 | cells | writes build/cells/opamp_shared.spice from its sizes file, the schematic that signoff uses |
 | schematic | writes the committed cells/opamp_shared.spice from the same sizes file |
 | layout | writes build/layout/opamp_shared.tcl and build/gds/opamp_shared.gds |
 | lut | builds the gm/ID tables of both devices at tt, ss and ff and -40, 27 and 85 C in build/lut/ |
-| lutci | builds only the tables that the tests read: tt, 27 C, the pfet at ff, -40 C and the nfet at ss, 27 C |
+| lutci | builds only the tables that the tests read: tt, 27 C, the pfet at ff, -40 C, the nfet at ss, 27 C and both at ss, 85 C |
 | lutcheck | compares the tables in build/lut/ with direct operating points at every corner and temperature |
 | lutplots | redraws the three PNG plots of the table document from build/lut/ (doc extra) |
 | lutbench | times the whole grid against one run per L and VSB point, at the core count and at 2 workers |
@@ -124,8 +134,8 @@ case nothing is installed.
 | signoff | runs `signoff run signoff/opamp_shared.toml` |
 | pending | prints signoff/pending |
 | test | runs pytest on tests/ |
-| demo | cells, layout and signoff |
-| ci | lutci, test, cells, layout, signoff and pending |
+| demo | lut, plan, opamp, cells, layout and signoff |
+| ci | lut, test, sizecheck, cells, layout, signoff and pending |
 
 The committed schematic must be exactly what `make cells` builds, so edit the sizes file
 and run `make schematic`, never edit the schematic. signoff's rebuilt check compares the

@@ -2,10 +2,12 @@
 
 opamp_shared is the fully differential two-stage op-amp with continuous-time CMFB that
 integrates stages 2, 3 and 4 of the 4th-order audio modulator in turn, one third of the
-sampling period each. This first cut is sized from a hand calculation, before the tool
-that will size it from the loop plan exists. Its sizes are in
-cells/opamp_shared.sizes.toml; the schematic cells/opamp_shared.spice and the layout are
-both generated from that file (`make cells layout`).
+sampling period each. This first cut was sized from a hand calculation, before the tool
+that sizes it from the loop plan existed. The sized design replaced it on 2026-12-24
+("Shared op-amp, sized design"); this note keeps the first cut's history. Its sizes are kept
+in tests/cases/opamp_shared_first_cut.sizes.toml, which `python -m boma.opamp.firstcut`
+reads; while it was the cell, the schematic and the layout were both generated from that
+file (`make cells layout`).
 
 Verdict of the signoff run on this design with the provisional capacitor sets: **SIGNOFF
 OPEN**. DRC, LVS and extraction are clean; 11 of the 17 binding rows are met after
