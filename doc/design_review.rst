@@ -333,10 +333,8 @@ Review of the plan against the specification
 
 A review of the plan against the specification and the changed sections "The shared
 op-amp" and "Signoff" of the architecture gave findings 24 to 35, without severities. The
-plan's part of them is built. The sizer's part is the subject of the issue "Sizer:
-boma-sizer opamp --role shared sizes opamp_shared from the plan and the tables" and stays
-in signoff/pending under boma:opamp:shared until it lands, and the second cut's part under
-the rows named below.
+plan's part and the sizer's part are built ("Shared op-amp, sized design"), and the second
+cut's part stays under the rows named below.
 
 .. list-table::
    :header-rows: 1
@@ -350,19 +348,21 @@ the rows named below.
      - i2 asked 102.2 V/us from its 0.607 V kick, which no input pair meets at 1.2 V
      - The slew floor is eq. (4) with the larger of step and move (66.65 V/us in i2). The
        kick stays in the plan as the first stage's linear-range figure, and its slewing
-       time past beta dVo is taken out of T_lin (6.86 ns in i2, 10.9 % of T). The macro
-       transient per slot that confirms slewing within 30 % of T belongs to the sizer.
+       time past beta dVo is taken out of T_lin (6.86 ns in i2, 10.9 % of T). The sizer's
+       two-stage macro-model of each slot slews for at most 3.3 % of T (i2, ss 85 C) and
+       refuses a design past 30 %.
      - tests/test_loop_requirements.py (the figure by hand with no kick, a kick inside the
        linear range, a kick of twice the range in both signs, a move larger than the step,
        the committed slots against the formulas); the plan run of 2026-12-24 in "Loop plan
-       of the audio modulator", "Requirements per amplifier and slot"; boma:opamp:shared
+       of the audio modulator", "Requirements per amplifier and slot"; tests/test_sizer.py
+       (the macro-model against the settle bench within 10 %, slewing share within 30 %)
    * - 25\. GBW floor without allowance
      - Eq. (3) counts 8.32 time constants from a step, while the bench starts a move away
        and extraction cost the first cut 33 to 40 ns
      - The plan gives ln(e0/band) / (2 pi beta T_lin), with T_lin = 0.8 T less the slewing
-       time, beside eq. (3), which stays printed (i3: 43.74 against 32.58 MHz). Sizing at
-       the slowest corner belongs to the sizer.
-     - As finding 24; boma:opamp:shared
+       time, beside eq. (3), which stays printed. The sizer holds that GBW at ss 85 C
+       (61.3 MHz against 43.4 MHz on the converged plan).
+     - As finding 24; "Shared op-amp, sized design", sizer run of 2026-12-24
    * - 26\. Start states ranked by kick only
      - i3's exported states moved 0.083 to 0.086 V against the slot's 0.237 V
      - Each slot exports the worst state by settling demand ln(e0/band) / beta first, then
@@ -374,14 +374,17 @@ the rows named below.
    * - 27\. No second-pole target and no GBW ceiling
      - The first cut's loop crossover lies twice the need from the fold-node pole, and
        pm_i2 falls to 10.8 deg after extraction
-     - Not built yet: the second pole at 2.5 times the largest beta x GBW is a rule of the
-       sizer. The ceiling is dropped (finding 30).
-     - boma:opamp:shared; opamp_shared:spec:pm_i2 to pm_i4 in signoff/pending
+     - The sizer holds the second pole at 2.5 times the loop's crossover in every slot at
+       the nine points (worst 2.56 in i2 at ff -40 C). The ceiling is dropped (finding 30).
+       pm_i2 is 76.9 deg after extraction.
+     - tests/test_sizer.py; signoff's pm_i2 to pm_i4 rows (run of 2026-12-24)
    * - 28\. Port capacitances frozen at the first cut
      - Cin of 100 fF raises i3's floor from 33.0 to 35.2 MHz
-     - Not built yet: the sizer repeats size, ports and plan until beta and CL move by less
-       than 2 %.
-     - boma:opamp:shared
+     - The sizer repeats size, ports and plan until the plan gives back the design; beta
+       and CL moved by at most 0.66 % (i4's CL) after the first step, and a two-design
+       cycle keeps the design that meets every rule on both plans.
+     - tests/test_sizer.py (largest move in both orders, plans of other slots refused);
+       ``make sizecheck`` in CI
    * - 29\. Noise budget and scaling at different amplitudes
      - kT/C was sized at -4.5 dBFS, where stage 4 peaks at 0.613 V
      - The noise budget is taken at the scaling amplitude, -5 dBFS. Every kT/C-sized
@@ -392,9 +395,10 @@ the rows named below.
    * - 30\. A GBW ceiling that no bias meets
      - The first cut spreads 1.66 times in GBW over the nine points with a fixed reference
      - No ceiling. The second pole and the phase margin are checked in every slot at each
-       of the nine points by signoff's pm rows, and the GBW and SR check compares with the
-       sizer's tt 27 C prediction.
-     - signoff's pm_i2 to pm_i4 rows; boma:check:gbw_sr
+       of the nine points by the sizer and by signoff's pm rows, and the GBW and SR check
+       compares with the sizer's tt 27 C prediction (GBW 0.953 to 0.959 of it).
+     - signoff's pm_i2 to pm_i4 rows; tests/test_sizer.py; boma:check:gbw_sr for the slew
+       rate of i3 and i4
    * - 31\. CI time before R and C
      - Three i2 states with kicks within 0.2 % of each other, and about 41.7 min of CI on
        2 cores with the coming work
@@ -408,26 +412,32 @@ the rows named below.
        boma:verify; boma:pex:rc
    * - 32\. Phase-margin picker formula for a fold-node compensation
      - The Miller formula picks i3 where the fold-node design's worst margin is in i2
-     - Not built yet: each slot's margin from a model of the chosen topology is a rule of
-       the sizer. The plan's picker still names the largest beta x CL, and signoff measures
+     - Each slot's margin comes from the sizer's four-node model of the chosen topology at
+       each point. The plan's picker still names the largest beta x CL, and signoff measures
        every slot.
-     - boma:opamp:shared; signoff's pm_i2 to pm_i4 rows
+     - tests/test_sizer.py (largest CL, beta x CL and beta in three different slots, both
+       orders); signoff's pm_i2 to pm_i4 rows
    * - 33\. The lightest-beta fault under the demand rule
      - A picker that takes the lightest factor sizes GBW 14.4 % low, and no settle row
        fails in a macro-model
-     - The plan's settling pick is now the largest demand (i3, 13.03 against i2's 11.27).
-       The fault and the sizer's print of the faulty design's settling are not built yet.
-     - boma:fault:lightest_beta
+     - The plan's settling pick is the largest demand. On the converged plan the lightest
+       factor is i3's, the same slot, so the sizer prints the same design and settling for
+       the faulty picker (35.0, 42.4 and 41.6 ns at ss 85 C) and the fault cannot fire. The
+       fault's patch is not built yet.
+     - boma:fault:lightest_beta; sizer run of 2026-12-24
    * - 34\. Plan to netlist with iterations
      - Two plan steps and the sizing exceed 60 s
-     - Not built yet: the iterations reuse the record surveys.
-     - boma:opamp:shared
+     - The record surveys are run once per process and reused. ``make opamp`` still took
+       81 s, over the 60 s budget ("Shared op-amp, sized design", "Plan to netlist").
+     - sizer run of 2026-12-24
    * - 35\. No noise rule in the sizer
      - At -5 dBFS the shared op-amp's white-noise allowance falls to 2.70e-16 V^2/Hz
        against 6.76e-16 measured on the first cut
-     - Not built yet: the allowance is a rule of the sizer on the input pair. The plan
-       prints the first cut's figure against it (90.9 dB against 92 dB).
-     - boma:opamp:shared
+     - The sizer holds 0.9 of the allowance on the input pair and loads. The ports run of
+       the sized schematic reads 2.52e-16 V^2/Hz against the converged plan's allowance of
+       2.74e-16.
+     - tests/test_ports.py (white noise of the pair and loads by hand); sizer run of
+       2026-12-24
 
 The review of the landed tables named two faults and the third random fault draw (seed
 50867) three survivors, all in the table code. The thermal noise density of a device of

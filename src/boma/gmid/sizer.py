@@ -257,7 +257,7 @@ def bias_nodes(devices, point):
     return {"vbpc": vbpc, "vbx": vbx, "vbp": vbp}
 
 
-def first_stage(devices, point, design, cc_f=None):
+def first_stage(devices, point, design):
     key = ("first", point, design.i1, design.l1, design.nf1)
     if key not in devices.stages:
         devices.stages[key] = _first_stage(devices, point, design)
@@ -366,7 +366,7 @@ def evaluate_point(devices, point, design, rules, factors):
     cc = mim_f(design.cc_um, factor)
     rz = resistor_ohms(factors, point, design.rz_um)
     csense = mim_f(5.0, factor)
-    first, nodes = first_stage(devices, point, design, cc)
+    first, nodes = first_stage(devices, point, design)
     second = second_stage(devices, point, design)
     dev = {**first, **second}
     nodes["s1"] = dev["m6"]["vgs"]

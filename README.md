@@ -38,7 +38,7 @@ hand-sized design that this one replaced. We have:
 
 signoff ends this design in SIGNOFF OPEN: DRC, LVS and extraction are clean, every binding
 row is met after extraction at the nine points, and the rows not met yet (the common mode
-over mismatch, and the two second-stage pair faults, which this design's margin leaves
+over mismatch, and the enlarged second-stage pair fault, which this design's margin leaves
 uncaught) stand in signoff/pending with their best figures.
 
 The loop plan (`boma-sizer loop`, or `boma.loop.plan(order=4, osr=128, bw=20e3,

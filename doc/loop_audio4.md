@@ -20,6 +20,14 @@ benchmark (earlier on 2026-12-24) ran on earlier plans, which had the same bits 
 and half of today's DAC level. Tests hold the committed plan and the settle bench's include
 to what the commands write.
 
+The sizer (`make opamp`, 2026-12-24) then redid the requirements on the sized op-amp's
+ports: Cin 64.2 to 56.5 fF, Cout 129.1 to 116.0 fF and the white noise 6.76e-16 to
+2.52e-16 V^2/Hz. The capacitors, the polarity, the scale and the start states stayed the
+same; the slot figures moved by at most 1.3 % (i3's beta 0.6439 to 0.6524, the sizer's GBW
+43.74 to 43.43 MHz, i2's slew floor 66.65 to 66.85 V/us), and the predicted SNR with the
+measured shared op-amp rose from 90.9 to 91.1 dB. The committed plan is that one, and the
+figures below are of the plan before it, made from the first cut's ports.
+
 ## Clock plan and difference equations
 
 Integrator 1 has its own op-amp and integrates in phi2, the second half of the period.
@@ -373,7 +381,8 @@ On these sets the first cut of opamp_shared, compensated for the provisional set
 0.47, misses pm_i2 (26.22 deg) and settle_i2 (118.1 ns) on the schematic, and after
 extraction the phase margin of every slot (pm_i2 10.14 deg), while the settle bench gives
 no value at 6 of the 9 points (Shared op-amp, first cut: "On the plan of -5 dBFS", runs of
-2026-12-24). The rows stand in signoff/pending with their figures.
+2026-12-24). The sized design that replaced it meets every one of these rows ("Shared
+op-amp, sized design").
 
 ## Current model
 

@@ -28,7 +28,8 @@ The ports, vcm, vcmi and ibias are those of the first cut ("Shared op-amp, first
 The first cut's folded-cascode first stage cannot meet the sizer's rules within 350 uA.
 Its input-referred white noise carries the folding sources and sinks beside the input pair,
 2 (sth1 + sth2 + sth8)/gm1^2, which the tables give as 5.47e-16 V^2/Hz for the first cut
-(6.76e-16 measured by the ports run) against the plan's allowance of 2.70e-16. With the
+(6.76e-16 measured by the ports run) against the allowance of 2.70e-16 on the plan of the
+first cut's ports (2.74e-16 on the converged plan, where the sized design reads 2.52e-16). With the
 fold devices at a gm/ID of about 7, the noise rule needs gm1 of about 530 uS, so the first
 stage alone takes about 280 uA (input and fold branches, both sides), and the slew floor of
 eq. (4) at i2's load of 1.07 pF takes about 170 uA more in the second stage.
@@ -83,7 +84,8 @@ loop crossed over near the pole at cmn, and its margin after extraction was 36.7
 
 Runs of 2026-12-24: the sizer (`make opamp`), the schematic at the nine points
 (`make prelayout`), the GBW and slew check (`make gbwcheck`) and `signoff run
-signoff/opamp_shared.toml` on the extracted layout (parasitics = "c"). The extracted
+signoff/opamp_shared.toml` on the extracted layout (parasitics = "c"; the clean-clone CI run of
+the same day printed the same figures). The extracted
 column is the worst over the nine points, with the point.
 
 | row | limit | sizer (worst point) | schematic | extracted |
@@ -148,12 +150,12 @@ schematic. The architecture's budget is 60 s, so this benchmark is over it by ab
 
 ## Planted faults
 
-From the signoff runs of 2026-12-24 on the sized design:
+From the signoff run inside the clean-clone CI run of 2026-12-24 on the sized design (and the unit tests for gbw_2pi):
 
 | fault | must fail | result |
 |---|---|---|
 | cmfb_open | lvs | caught: cms split from the mc1 gate |
-| small_second_pair_gain (m6a, m6b cut from 10 fingers to 1) | dc_gain | caught (at 2 fingers: 59.66 dB at ss 85 C after extraction) |
-| small_second_pair (the same patch) | pm_i2 | caught (at 2 fingers only by 0.06 deg, 54.945 deg at ff 85 C; 1 finger gives 44.9 deg on the schematic) |
+| small_second_pair_gain (m6a, m6b cut from 10 fingers to 1) | dc_gain | caught: 47.29 dB at ss 85 C, 9 of 9 points out |
+| small_second_pair (the same patch) | pm_i2 | caught: 39.01 deg at ff 85 C, 9 of 9 points out (at 2 fingers it was caught by only 0.06 deg, so the patch takes 1) |
 | large_second_pair (10 fingers to 60) | pm_i2 | not caught, listed: 83.2 deg at ff 85 C on the schematic, because the nulling resistor's zero and not the pair's gate sets the margin |
 | gbw_2pi (the sizer's GBW without 2 pi) | the GBW and slew check | caught by tests/test_faults.py: every GBW row at about 1/(2 pi) of the prediction |
