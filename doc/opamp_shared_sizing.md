@@ -25,14 +25,17 @@ The ports, vcm, vcmi and ibias are those of the first cut ("Shared op-amp, first
 
 ## Why the topology changed
 
-The first cut's folded-cascode first stage cannot meet the sizer's rules within 350 uA.
+The first cut's folded-cascode first stage cannot meet the sizer's rules within 350 uA. The
+figures of this section come from table lookups, operating points and a signoff run made
+while the design was chosen on 2026-12-24, whose scripts were not kept, and the currents
+from a hand calculation on them.
 Its input-referred white noise carries the folding sources and sinks beside the input pair,
 2 (sth1 + sth2 + sth8)/gm1^2, which the tables give as 5.47e-16 V^2/Hz for the first cut
 (6.76e-16 measured by the ports run) against the allowance of 2.70e-16 on the plan of the
 first cut's ports (2.74e-16 on the converged plan, where the sized design reads 2.52e-16). With the
 fold devices at a gm/ID of about 7, the noise rule needs gm1 of about 530 uS, so the first
 stage alone takes about 280 uA (input and fold branches, both sides), and the slew floor of
-eq. (4) at i2's load of 1.07 pF takes about 170 uA more in the second stage.
+eq. (4) at i2's load of 1.07 pF takes about 170 uA more in the second stage (both by hand).
 
 The sized design therefore has an NMOS input pair with cascoded PMOS loads, so only the
 loads add noise, and an NMOS common-source second stage. The NMOS second stage holds the
@@ -47,8 +50,10 @@ moves the Miller zero into the left half-plane past the crossover instead.
 The CMFB amplifier is the first cut's, now driving the tail. Its own tail mc5 is mirrored
 from a replica (mbr, whose drain mbrc holds at the pair's source voltage), because the plain
 mirror from ibias ran 4.5 % low at that drain voltage and left the output common mode 7 to
-11 mV off on the schematic. The tail mirrors the diode 4 to 1: at 8 to 1 the common-mode
-loop crossed over near the pole at cmn, and its margin after extraction was 36.7 deg.
+11 mV off on the schematic (operating point at tt 27 C and the cm bench at the nine points).
+The tail mirrors the diode 4 to 1: at 8 to 1 the common-mode loop crossed over near the pole
+at cmn, and its margin after extraction was 36.7 deg at ff 85 C (the first signoff run of the
+sized design).
 
 ## Sizing steps
 
