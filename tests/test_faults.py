@@ -38,7 +38,7 @@ def pm_i2(folder, schematic):
 # SECOND-STAGE PAIR
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the sized design keeps pm_i2 far above 55 deg after extraction, and six "
-                   "times the pair still gives 83.2 deg at ff 85 C on the schematic, because the nulling resistor's "
+                   "times the pair still gives 83.7 deg at ff 85 C on the schematic, because the nulling resistor's "
                    "zero and not the pair's gate sets the margin")
 def test_enlarged_pair_misses_the_margin_by_several_degrees(tmp_path):
     margin = pm_i2(tmp_path, patched_schematic(tmp_path, "large_second_pair.patch"))

@@ -162,5 +162,5 @@ From the signoff run inside the clean-clone CI run of 2026-12-24 on the sized de
 | cmfb_open | lvs | caught: cms split from the mc1 gate |
 | small_second_pair_gain (m6a, m6b cut from 10 fingers to 1) | dc_gain | caught: 47.29 dB at ss 85 C, 9 of 9 points out |
 | small_second_pair (the same patch) | pm_i2 | caught: 39.01 deg at ff 85 C, 9 of 9 points out (at 2 fingers it was caught by only 0.06 deg, so the patch takes 1) |
-| large_second_pair (10 fingers to 60) | pm_i2 | not caught, listed: 83.2 deg at ff 85 C on the schematic, because the nulling resistor's zero and not the pair's gate sets the margin |
+| large_second_pair (10 fingers to 60) | pm_i2 | not caught, listed: 83.7 deg at ff 85 C on the schematic (make prelayout on the patched schematic, 2026-12-24; dc_gain 53.2 dB there), because the nulling resistor's zero and not the pair's gate sets the margin |
 | gbw_2pi (the sizer's GBW without 2 pi) | the GBW and slew check | caught by tests/test_faults.py: every GBW row at about 1/(2 pi) of the prediction |
